@@ -1,0 +1,29 @@
+LNA noise figure at 5.25 GHz
+.include ../spice/lna.spice
+.param vdd=1.2
+
+* Supply through the bond wire
+Vsup sup 0 dc {vdd}
+Lbond sup bond 1n
+Rbond bond vcc 0.2
+Iref1 vcc iref1 0.25m
+Iref2 vcc iref2 0.25m
+
+* Noiseless source and load
+* ngspice 45 reads a resistor's temp as an offset from tnom, so temp=16.85
+* gives 317 K. The source is kept silent and its 290 K noise is added when
+* the noise figure is reduced.
+Vin src 0 dc 0 ac 1
+Rsrc src in 50 noisy=0
+Xlna in out iref1 iref2 vcc 0 lna
+Cpad out 0 100f
+Rload out 0 50 noisy=0
+
+.control
+noise v(out) Vin lin 1 5.25g 5.25g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum
+.endc
+.end

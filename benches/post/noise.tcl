@@ -1,0 +1,10 @@
+# Noise figure
+
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] meas]
+package require lnameas
+
+lnameas::post noise {
+    set options [lnameas::arguments $argv {source-resistance 50}]
+    set table [lnameas::load [dict get $options folder] noise.dat]
+    lnameas::figures [lnameas::noise_figures $table [dict get $options source-resistance]]
+}

@@ -1,0 +1,10 @@
+# Supply power
+
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] meas]
+package require lnameas
+
+lnameas::post power {
+    set options [lnameas::arguments $argv {from {}}]
+    set table [lnameas::load [dict get $options folder] power.dat]
+    lnameas::figures [lnameas::power_figures $table [dict get $options from]]
+}

@@ -1,0 +1,40 @@
+LNA gain at both ends of the supply range
+.include ../spice/lna.spice
+.param vdd=1.2 vdd_low=1.08 vdd_high=1.32
+
+* Copy at the high supply, ports 1 and 2
+Vsuph suph 0 dc {vdd_high}
+Lbondh suph bondh 1n
+Rbondh bondh vcch 0.2
+Iref1h vcch iref1h 0.25m
+Iref2h vcch iref2h 0.25m
+Vinh inh 0 dc 0 ac 1 portnum 1 z0 50
+Xhigh inh outh iref1h iref2h vcch 0 lna
+Cpadh outh 0 100f
+Vouth outh 0 dc 0 ac 0 portnum 2 z0 50
+
+* Copy at the low supply, ports 3 and 4
+Vsupl supl 0 dc {vdd_low}
+Lbondl supl bondl 1n
+Rbondl bondl vccl 0.2
+Iref1l vccl iref1l 0.25m
+Iref2l vccl iref2l 0.25m
+Vinl inl 0 dc 0 ac 1 portnum 3 z0 50
+Xlow inl outl iref1l iref2l vccl 0 lna
+Cpadl outl 0 100f
+Voutl outl 0 dc 0 ac 0 portnum 4 z0 50
+
+.control
+sp lin 1 5.25g 5.25g 0
+set wr_singlescale
+set wr_vecnames
+wrdata supply_high.dat S_1_1 S_2_1 S_1_2 S_2_2
+
+* Rename the low copy's terms to write it in the same form
+let S_1_1 = S_3_3
+let S_2_1 = S_4_3
+let S_1_2 = S_3_4
+let S_2_2 = S_4_4
+wrdata supply_low.dat S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

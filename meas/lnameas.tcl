@@ -1,0 +1,697 @@
+# LNA measurement package
+
+package require Tcl 8.6
+package provide lnameas 1.0
+
+namespace eval lnameas {
+    variable pi [expr {acos(-1.0)}]
+    variable boltzmann 1.380649e-23
+    variable reference_kelvin 290.0
+    variable load_ohms 50.0
+
+    # Frequencies in hertz
+    variable center 5.25e9
+    variable band {5.15e9 5.35e9}
+    variable stability_range {0.5e9 15e9}
+    variable tone_low 5.20e9
+    variable tone_high 5.25e9
+
+    # Match a frequency to a row within 1 kHz, because wrdata keeps only nine digits
+    variable slack 1e3
+
+    # Ask for at least this many samples in every cycle of a DFT bin
+    variable samples_per_cycle 20
+
+    # Keep the input power given by -pin within this many dB of the source
+    variable pin_tolerance_db 0.2
+
+    variable figures {}
+}
+
+# Errors and numbers
+
+proc lnameas::fail {message} {
+    return -code error -errorcode LNAMEAS $message
+}
+
+proc lnameas::number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return ""
+    }
+    scan $text %g value
+    if {!($value > -Inf && $value < Inf)} {
+        return ""
+    }
+    return $value
+}
+
+proc lnameas::is_number {text} {
+    expr {[number $text] ne ""}
+}
+
+# Reading wrdata tables
+
+proc lnameas::read_table {path} {
+    set name [file tail $path]
+    if {![file exists $path]} {
+        fail "$path does not exist"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "$path is not a readable file"
+    }
+    if {[file size $path] == 0} {
+        fail "$path is empty"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Split the header
+    set lines [split $text \n]
+    set line_number 0
+    set header {}
+    foreach line $lines {
+        incr line_number
+        set header [regexp -all -inline {\S+} $line]
+        if {[llength $header]} {
+            break
+        }
+    }
+    if {![llength $header]} {
+        fail "$path holds only blank lines"
+    }
+    foreach word $header {
+        if {[is_number $word]} {
+            fail "$name has no header of vector names (ngspice needs set wr_vecnames)"
+        }
+    }
+    set width [llength $header]
+    set scale_name [lindex $header 0]
+    set names {}
+    set kinds [dict create]
+    set index 1
+    while {$index < $width} {
+        set word [lindex $header $index]
+        if {$word eq $scale_name} {
+            fail "$name repeats its scale $scale_name (ngspice needs set wr_singlescale)"
+        }
+        if {[dict exists $kinds $word]} {
+            fail "$name names $word in more than one place"
+        }
+        lappend names $word
+        if {[lindex $header $index+1] eq $word} {
+            dict set kinds $word complex
+            incr index 2
+        } else {
+            dict set kinds $word real
+            incr index
+        }
+    }
+
+    # Read the rows
+    set rows 0
+    foreach line [lrange $lines $line_number end] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != $width} {
+            fail "$name line $line_number has [llength $fields] fields, its header has $width"
+        }
+        set column 0
+        foreach field $fields {
+            set value [number $field]
+            if {$value eq ""} {
+                fail "$name line $line_number holds '$field', which is not a finite number"
+            }
+            lappend data($column) $value
+            incr column
+        }
+        incr rows
+    }
+    if {$rows == 0} {
+        fail "$name has a header and no data"
+    }
+
+    # Check the scale
+    set scale $data(0)
+    set previous [lindex $scale 0]
+    foreach value [lrange $scale 1 end] {
+        if {$value <= $previous} {
+            fail "$name: $scale_name does not increase ($previous then $value)"
+        }
+        set previous $value
+    }
+
+    # Gather the columns
+    set columns [dict create]
+    set column 1
+    foreach word $names {
+        if {[dict get $kinds $word] eq "complex"} {
+            dict set columns $word [lmap re $data($column) im $data([expr {$column + 1}]) {list $re $im}]
+            incr column 2
+        } else {
+            dict set columns $word $data($column)
+            incr column
+        }
+    }
+    dict create file $name rows $rows scale_name $scale_name scale $scale \
+        names $names kinds $kinds columns $columns
+}
+
+proc lnameas::scale {table expected} {
+    if {[dict get $table scale_name] ne $expected} {
+        fail "[dict get $table file] has [dict get $table scale_name] as its scale, not $expected"
+    }
+    dict get $table scale
+}
+
+proc lnameas::column {table name} {
+    set file [dict get $table file]
+    if {$name ni [dict get $table names]} {
+        fail "$file has no column $name (it has [join [dict get $table names] {, }])"
+    }
+    if {[dict get $table kinds $name] ne "real"} {
+        fail "$file holds $name as complex, a real column is needed"
+    }
+    dict get $table columns $name
+}
+
+proc lnameas::complex_column {table name} {
+    set file [dict get $table file]
+    if {$name ni [dict get $table names]} {
+        fail "$file has no column $name (it has [join [dict get $table names] {, }])"
+    }
+    if {[dict get $table kinds $name] ne "complex"} {
+        fail "$file holds $name as real, a complex column is needed"
+    }
+    dict get $table columns $name
+}
+
+proc lnameas::matching_columns {table pattern} {
+    set names [lsearch -all -inline -glob [dict get $table names] $pattern]
+    if {![llength $names]} {
+        fail "[dict get $table file] has no column matching $pattern"
+    }
+    return $names
+}
+
+# Complex numbers as {re im}
+
+proc lnameas::csub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar - $br}] [expr {$ai - $bi}]
+}
+
+proc lnameas::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc lnameas::cconj {a} {
+    lassign $a ar ai
+    list $ar [expr {-$ai}]
+}
+
+proc lnameas::cabs {a} {
+    lassign $a ar ai
+    expr {hypot($ar, $ai)}
+}
+
+# Decibels
+
+proc lnameas::db20 {magnitude} {
+    if {!($magnitude > 0)} {
+        fail "cannot take dB of magnitude $magnitude"
+    }
+    expr {20.0 * log10($magnitude)}
+}
+
+proc lnameas::db10 {power} {
+    if {!($power > 0)} {
+        fail "cannot take dB of power $power"
+    }
+    expr {10.0 * log10($power)}
+}
+
+proc lnameas::output_dbm {amplitude} {
+    variable load_ohms
+    db10 [expr {[cabs $amplitude] ** 2 / (2.0 * $load_ohms) / 1e-3}]
+}
+
+proc lnameas::available_dbm {emf_amplitude} {
+    variable load_ohms
+    db10 [expr {[cabs $emf_amplitude] ** 2 / (8.0 * $load_ohms) / 1e-3}]
+}
+
+# Lookup and interpolation
+
+proc lnameas::interpolate {xs values x} {
+    if {![llength $xs]} {
+        fail "no data to interpolate"
+    }
+    set first [lindex $xs 0]
+    set last [lindex $xs end]
+    if {$x < $first || $x > $last} {
+        fail "$x lies outside the data ($first to $last)"
+    }
+    set index 0
+    foreach upper [lrange $xs 1 end] {
+        if {$x < $upper} {
+            break
+        }
+        incr index
+    }
+    if {$x == [lindex $xs $index]} {
+        return [lindex $values $index]
+    }
+    set lower [lindex $xs $index]
+    set upper [lindex $xs $index+1]
+    set weight [expr {($x - $lower) / ($upper - $lower)}]
+    lmap a [lindex $values $index] b [lindex $values $index+1] {
+        expr {$a + $weight * ($b - $a)}
+    }
+}
+
+proc lnameas::row_at {xs x} {
+    variable slack
+    set index 0
+    foreach value $xs {
+        if {abs($value - $x) <= $slack} {
+            return $index
+        }
+        incr index
+    }
+    return -1
+}
+
+proc lnameas::value_at {table name frequency} {
+    set xs [scale $table frequency]
+    if {[dict exists $table kinds $name] && [dict get $table kinds $name] eq "complex"} {
+        set values [complex_column $table $name]
+    } else {
+        set values [column $table $name]
+    }
+    set row [row_at $xs $frequency]
+    if {$row >= 0} {
+        return [lindex $values $row]
+    }
+    if {[llength $xs] < 2 || $frequency < [lindex $xs 0] || $frequency > [lindex $xs end]} {
+        fail [format "%s does not reach %.4g GHz (it spans %.4g to %.4g GHz)" [dict get $table file] \
+            [expr {$frequency / 1e9}] [expr {[lindex $xs 0] / 1e9}] [expr {[lindex $xs end] / 1e9}]]
+    }
+    interpolate $xs $values $frequency
+}
+
+proc lnameas::band_rows {xs low high} {
+    variable slack
+    set rows {}
+    set index 0
+    foreach value $xs {
+        if {$value >= $low - $slack && $value <= $high + $slack} {
+            lappend rows $index
+        }
+        incr index
+    }
+    return $rows
+}
+
+# Worst-case picking
+
+proc lnameas::lowest {values} {
+    if {![llength $values]} {
+        fail "no values to pick the lowest from"
+    }
+    tcl::mathfunc::min {*}$values
+}
+
+proc lnameas::highest {values} {
+    if {![llength $values]} {
+        fail "no values to pick the highest from"
+    }
+    tcl::mathfunc::max {*}$values
+}
+
+proc lnameas::largest_magnitude {values} {
+    highest [lmap value $values {expr {abs($value)}}]
+}
+
+# Two-port stability
+
+proc lnameas::delta {s11 s12 s21 s22} {
+    csub [cmul $s11 $s22] [cmul $s12 $s21]
+}
+
+proc lnameas::rollett_k {s11 s12 s21 s22} {
+    set feedback [cabs [cmul $s12 $s21]]
+    if {$feedback == 0} {
+        fail "S12 S21 is zero, so K is unbounded"
+    }
+    set determinant [cabs [delta $s11 $s12 $s21 $s22]]
+    expr {(1.0 - [cabs $s11] ** 2 - [cabs $s22] ** 2 + $determinant ** 2) / (2.0 * $feedback)}
+}
+
+proc lnameas::mu {s11 s12 s21 s22} {
+    set determinant [delta $s11 $s12 $s21 $s22]
+    set denominator [expr {[cabs [csub $s22 [cmul $determinant [cconj $s11]]]] + [cabs [cmul $s12 $s21]]}]
+    if {$denominator == 0} {
+        fail "mu is unbounded"
+    }
+    expr {(1.0 - [cabs $s11] ** 2) / $denominator}
+}
+
+# S-parameter figures
+
+proc lnameas::s21_db_at {table frequency} {
+    db20 [cabs [value_at $table S_2_1 $frequency]]
+}
+
+proc lnameas::sp_figures {table} {
+    variable band
+    variable center
+    variable stability_range
+    variable slack
+    set file [dict get $table file]
+    set frequency [scale $table frequency]
+    set s11 [complex_column $table S_1_1]
+    set s12 [complex_column $table S_1_2]
+    set s21 [complex_column $table S_2_1]
+    set s22 [complex_column $table S_2_2]
+
+    # Check the sweep range
+    lassign $stability_range start stop
+    if {[lindex $frequency 0] > $start + $slack || [lindex $frequency end] < $stop - $slack} {
+        fail [format "%s spans %.4g to %.4g GHz, the stability figures need %.4g to %.4g GHz" $file \
+            [expr {[lindex $frequency 0] / 1e9}] [expr {[lindex $frequency end] / 1e9}] \
+            [expr {$start / 1e9}] [expr {$stop / 1e9}]]
+    }
+
+    # Pick the band
+    lassign $band low high
+    set rows [band_rows $frequency $low $high]
+    if {![llength $rows]} {
+        fail [format "%s has no row from %.4g to %.4g GHz" $file [expr {$low / 1e9}] [expr {$high / 1e9}]]
+    }
+    set s21_band [lmap row $rows {db20 [cabs [lindex $s21 $row]]}]
+    set s11_band [lmap row $rows {db20 [cabs [lindex $s11 $row]]}]
+
+    # Sweep the stability factors
+    set k {}
+    set determinant {}
+    set mu_values {}
+    foreach a $s11 b $s12 c $s21 d $s22 {
+        lappend k [rollett_k $a $b $c $d]
+        lappend determinant [cabs [delta $a $b $c $d]]
+        lappend mu_values [mu $a $b $c $d]
+    }
+
+    dict create \
+        s21_min_db [lowest $s21_band] \
+        s11_max_db [highest $s11_band] \
+        s21_db [s21_db_at $table $center] \
+        k_min [lowest $k] \
+        delta_max [highest $determinant] \
+        mu_min [lowest $mu_values]
+}
+
+proc lnameas::supply_figures {high_table low_table} {
+    variable center
+    set high [s21_db_at $high_table $center]
+    set low [s21_db_at $low_table $center]
+    dict create s21_high_db $high s21_low_db $low s21_drop_db [expr {$high - $low}]
+}
+
+# Noise figure
+
+proc lnameas::noise_figure_db {inoise source_ohms} {
+    variable boltzmann
+    variable reference_kelvin
+    if {!($source_ohms > 0)} {
+        fail "source resistance $source_ohms is not positive"
+    }
+
+    # Add the source's own 290 K noise, because the deck keeps the source silent
+    db10 [expr {1.0 + $inoise ** 2 / (4.0 * $boltzmann * $reference_kelvin * $source_ohms)}]
+}
+
+proc lnameas::noise_figures {table source_ohms} {
+    variable center
+    set frequency [scale $table frequency]
+    set inoise [column $table inoise_spectrum]
+    set row [row_at $frequency $center]
+    if {$row < 0} {
+        fail [format "%s has no row at %.4g GHz" [dict get $table file] [expr {$center / 1e9}]]
+    }
+    dict create nf_db [noise_figure_db [lindex $inoise $row] $source_ohms]
+}
+
+# Transient windows and integrals
+
+proc lnameas::window {times from period} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$from < $first || $from >= $last} {
+        fail "the window start $from s lies outside the data ($first to $last s)"
+    }
+
+    # Allow for rounding in the cycle count only
+    set count [expr {int(floor(($last - $from) / $period + 1e-9))}]
+    if {$count < 1} {
+        fail "less than one period of $period s lies between $from s and the last sample at $last s"
+    }
+    list $from [expr {min($from + $count * $period, $last)}]
+}
+
+proc lnameas::clip {times values start end} {
+    set clipped_times [list $start]
+    set clipped_values [list [interpolate $times $values $start]]
+    foreach time $times value $values {
+        if {$time > $start && $time < $end} {
+            lappend clipped_times $time
+            lappend clipped_values $value
+        }
+    }
+    lappend clipped_times $end
+    lappend clipped_values [interpolate $times $values $end]
+    list $clipped_times $clipped_values
+}
+
+proc lnameas::trapezoid {times values} {
+    set sum 0.0
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    return $sum
+}
+
+proc lnameas::mean {times values start end} {
+    lassign [clip $times $values $start $end] clipped_times clipped_values
+    expr {[trapezoid $clipped_times $clipped_values] / ($end - $start)}
+}
+
+proc lnameas::dft {times values frequency start end} {
+    variable pi
+    variable samples_per_cycle
+    lassign [clip $times $values $start $end] clipped_times clipped_values
+    set cycles [expr {($end - $start) * $frequency}]
+    if {[llength $clipped_times] < $samples_per_cycle * $cycles} {
+        fail [format "too few points: %d samples over %.4g cycles of %.4g GHz" \
+            [llength $clipped_times] $cycles [expr {$frequency / 1e9}]]
+    }
+    set omega [expr {2.0 * $pi * $frequency}]
+    set cosine [lmap time $clipped_times value $clipped_values {expr {$value * cos($omega * $time)}}]
+    set sine [lmap time $clipped_times value $clipped_values {expr {-$value * sin($omega * $time)}}]
+
+    # Scale to the peak amplitude
+    set factor [expr {2.0 / ($end - $start)}]
+    list [expr {$factor * [trapezoid $clipped_times $cosine]}] [expr {$factor * [trapezoid $clipped_times $sine]}]
+}
+
+proc lnameas::window_peak {times values start end} {
+    set inside {}
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $end} {
+            lappend inside $value
+        }
+    }
+    if {![llength $inside]} {
+        fail "no sample lies between $start s and $end s"
+    }
+    largest_magnitude $inside
+}
+
+# Large-signal figures
+
+proc lnameas::transducer_gain_db {vout vemf} {
+    if {[cabs $vemf] == 0} {
+        fail "the source EMF has no component at the tone"
+    }
+    db20 [expr {2.0 * [cabs $vout] / [cabs $vemf]}]
+}
+
+proc lnameas::large_figures {table sp_table from} {
+    variable center
+    set times [scale $table time]
+    set vout [column $table vout]
+    set vemf [column $table vemf]
+    lassign [window $times $from [expr {1.0 / $center}]] start end
+
+    set gain [transducer_gain_db [dft $times $vout $center $start $end] [dft $times $vemf $center $start $end]]
+    set s21 [s21_db_at $sp_table $center]
+
+    # Find the highest collector swing
+    set peaks [lmap name [matching_columns $table vce_*] {
+        window_peak $times [column $table $name] $start $end
+    }]
+
+    dict create gain_db $gain s21_db $s21 gain_drop_db [expr {abs($s21 - $gain)}] \
+        vce_peak_v [highest $peaks]
+}
+
+proc lnameas::intercept_dbm {pin fundamental_dbm intermod_dbm} {
+    expr {$pin + ($fundamental_dbm - $intermod_dbm) / 2.0}
+}
+
+proc lnameas::iip3_figures {pin low_fundamental_dbm low_intermod_dbm high_fundamental_dbm high_intermod_dbm} {
+    set low [intercept_dbm $pin $low_fundamental_dbm $low_intermod_dbm]
+    set high [intercept_dbm $pin $high_fundamental_dbm $high_intermod_dbm]
+    dict create iip3_dbm [lowest [list $low $high]] iip3_low_dbm $low iip3_high_dbm $high
+}
+
+proc lnameas::two_tone_figures {table from pin} {
+    variable tone_low
+    variable tone_high
+    variable pin_tolerance_db
+    set times [scale $table time]
+    set vout [column $table vout]
+    set vemf [column $table vemf]
+    lassign [window $times $from [expr {1.0 / ($tone_high - $tone_low)}]] start end
+
+    # Check the source against -pin
+    foreach tone [list $tone_low $tone_high] {
+        set available [available_dbm [dft $times $vemf $tone $start $end]]
+        if {abs($available - $pin) > $pin_tolerance_db} {
+            fail [format "the source offers %.2f dBm at %.4g GHz, not the %.2f dBm given by -pin" \
+                $available [expr {$tone / 1e9}] $pin]
+        }
+    }
+
+    # Measure tones and products
+    set output {}
+    foreach tone [list [expr {2 * $tone_low - $tone_high}] $tone_low $tone_high [expr {2 * $tone_high - $tone_low}]] {
+        lappend output [output_dbm [dft $times $vout $tone $start $end]]
+    }
+    lassign $output low_intermod low_fundamental high_fundamental high_intermod
+    iip3_figures $pin $low_fundamental $low_intermod $high_fundamental $high_intermod
+}
+
+proc lnameas::power_figures {table from} {
+    set times [scale $table time]
+    set last [lindex $times end]
+    if {$from < [lindex $times 0] || $from >= $last} {
+        fail "the window start $from s lies outside the data ([lindex $times 0] to $last s)"
+    }
+    set power [lmap voltage [column $table vsup] current [column $table isup] {expr {$voltage * $current}}]
+    set average [mean $times $power $from $last]
+    if {!($average > 0)} {
+        fail "the mean supply power $average W is not positive"
+    }
+    dict create power_mw [expr {1000.0 * $average}]
+}
+
+# Post scripts
+
+proc lnameas::arguments {argv defaults} {
+    set options $defaults
+    set folder ""
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        if {[string match -* $word] && ![is_number $word]} {
+            set key [string range $word 1 end]
+            if {![dict exists $defaults $key]} {
+                set known [lmap option [dict keys $defaults] {string cat - $option}]
+                fail "unknown option $word (known: [expr {[llength $known] ? [join $known {, }] : {none}}])"
+            }
+            if {![llength $argv]} {
+                fail "option $word needs a value"
+            }
+            set argv [lassign $argv value]
+            if {![is_number $value]} {
+                fail "option $word takes a number, not '$value'"
+            }
+            dict set options $key [number $value]
+        } elseif {$folder eq ""} {
+            set folder $word
+        } else {
+            fail "unexpected argument $word"
+        }
+    }
+    dict for {key value} $options {
+        if {$value eq ""} {
+            fail "option -$key is required"
+        }
+    }
+    if {$folder eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+            fail "no data folder: give one or set SIGNOFF_DIR"
+        }
+        set folder $::env(SIGNOFF_DIR)
+    }
+    if {![file isdirectory $folder]} {
+        fail "data folder $folder does not exist"
+    }
+    dict set options folder $folder
+    return $options
+}
+
+proc lnameas::load {folder file} {
+    set table [read_table [file join $folder $file]]
+    puts "read $file, [dict get $table rows] rows"
+    return $table
+}
+
+proc lnameas::figure {name value} {
+    variable figures
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        fail "'$name' is not a figure name"
+    }
+    if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+        fail "$name is not a finite number ($value)"
+    }
+    lappend figures $name $value
+}
+
+proc lnameas::figures {values} {
+    dict for {name value} $values {
+        figure $name $value
+    }
+}
+
+# Print the figures only once all of them are known, so that a failure leaves none behind.
+proc lnameas::post {bench script} {
+    variable figures
+    set figures {}
+    if {[catch {uplevel #0 $script} message options]} {
+        if {[dict get $options -errorcode] ne "LNAMEAS"} {
+            puts stderr [dict get $options -errorinfo]
+        }
+        puts stderr "$bench: $message"
+        puts stderr "$bench: no figures printed"
+        exit 1
+    }
+    if {![llength $figures]} {
+        puts stderr "$bench: the script gave no figures"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.4f" $name $value]
+    }
+    exit 0
+}
