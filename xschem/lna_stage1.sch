@@ -1,0 +1,139 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Stage 1 input transistor} 40 -400 0 0 0.5 0.5 {}
+T {DC block, ~2.4 pF
+13 ohm at 5.25 GHz} 100 -300 0 0 0.25 0.25 {}
+T {raises Ctot to ~0.8 pF
+keeps junction swing small at -22 dBm
+also pulls Gamma_opt toward 50 ohm} 400 100 0 0 0.25 0.25 {}
+T {30 emitters, ~2.4 mA
+sized by Gamma_opt sweep (make gopt)} 660 110 0 0 0.25 0.25 {}
+T {holds c1 low
+|Z(c1)| <= 70 ohm, loaded Q <= 4} 800 -140 0 0 0.25 0.25 {}
+T {base ballast} 290 50 0 0 0.25 0.25 {}
+T {~5 kohm feed, 1/10 of replica
+noise < 0.15 dB of NF} 290 160 0 0 0.25 0.25 {}
+T {wire load estimates} 440 270 0 0 0.3 0.3 {}
+T {15 fF on nets leaving the core, 5 fF on feed1} 440 300 0 0 0.25 0.25 {}
+N 60 -200 150 -200 {lab=rfin}
+N 210 -200 300 -200 {lab=lbp}
+N 100 0 260 0 {lab=b1}
+N 260 0 480 0 {lab=b1}
+N 480 0 580 0 {lab=b1}
+N 260 0 260 30 {lab=b1}
+N 260 90 260 120 {lab=feed1}
+N 260 120 260 150 {lab=feed1}
+N 260 210 260 240 {lab=iref1}
+N 100 240 260 240 {lab=iref1}
+N 480 60 480 80 {lab=e1}
+N 480 80 620 80 {lab=e1}
+N 620 30 620 80 {lab=e1}
+N 820 30 820 80 {lab=e1}
+N 1020 30 1020 80 {lab=e1}
+N 620 80 820 80 {lab=e1}
+N 820 80 1020 80 {lab=e1}
+N 1020 80 1120 80 {lab=e1}
+N 620 -30 620 -80 {lab=c1}
+N 820 -30 820 -80 {lab=c1}
+N 1020 -30 1020 -80 {lab=c1}
+N 620 -100 620 -80 {lab=c1}
+N 620 -80 820 -80 {lab=c1}
+N 820 -80 1020 -80 {lab=c1}
+N 1020 -80 1120 -80 {lab=c1}
+N 620 -220 620 -160 {lab=vcc}
+N 620 -220 700 -220 {lab=vcc}
+N 620 0 650 0 {lab=vss}
+N 820 0 850 0 {lab=vss}
+N 1020 0 1050 0 {lab=vss}
+N 740 0 780 0 {lab=b1}
+N 940 0 980 0 {lab=b1}
+N 520 410 520 440 {lab=vss}
+N 640 410 640 440 {lab=vss}
+N 760 410 760 440 {lab=vss}
+N 880 410 880 440 {lab=vss}
+N 1000 410 1000 440 {lab=vss}
+N 1120 410 1120 440 {lab=vss}
+N 520 440 640 440 {lab=vss}
+N 640 440 760 440 {lab=vss}
+N 760 440 880 440 {lab=vss}
+N 880 440 1000 440 {lab=vss}
+N 1000 440 1120 440 {lab=vss}
+C {iopin.sym} 60 -200 2 0 {name=p1 lab=rfin}
+C {iopin.sym} 300 -200 0 0 {name=p2 lab=lbp}
+C {iopin.sym} 100 0 2 0 {name=p3 lab=b1}
+C {iopin.sym} 1120 80 0 0 {name=p4 lab=e1}
+C {iopin.sym} 1120 -80 0 0 {name=p5 lab=c1}
+C {iopin.sym} 100 240 2 0 {name=p6 lab=iref1}
+C {iopin.sym} 700 -220 0 0 {name=p7 lab=vcc}
+C {iopin.sym} 100 320 2 0 {name=p8 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 180 -200 3 0 {name=C1
+model=cap_cmim
+w=40e-6
+l=40e-6
+m=1
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 30 0 0 {name=Cex
+model=cap_cmim
+w=19e-6
+l=19e-6
+m=1
+spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q1a
+model=npn13G2
+spiceprefix=X
+Nx=10}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q1b
+model=npn13G2
+spiceprefix=X
+Nx=10}
+C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q1c
+model=npn13G2
+spiceprefix=X
+Nx=10}
+C {lab_pin.sym} 650 0 0 1 {name=l1 lab=vss}
+C {lab_pin.sym} 850 0 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} 1050 0 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 740 0 0 0 {name=l4 lab=b1}
+C {lab_pin.sym} 940 0 0 0 {name=l5 lab=b1}
+C {sg13g2_pr/rsil.sym} 620 -130 2 1 {name=Rload1
+w=1e-6
+l=100e-6
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rsil.sym} 260 60 0 1 {name=Rballast1
+w=1e-6
+l=2e-6
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rppd.sym} 260 180 0 1 {name=Rfeed1
+w=0.5e-6
+l=9.6e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 260 120 0 0 {name=l6 lab=feed1}
+C {sg13g2_pr/cap_cpara.sym} 520 380 0 0 {name=Cp1 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 380 0 0 {name=Cp2 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 760 380 0 0 {name=Cp3 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 880 380 0 0 {name=Cp4 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 380 0 0 {name=Cp5 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1120 380 0 0 {name=Cp6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 520 350 0 0 {name=l7 lab=rfin}
+C {lab_pin.sym} 640 350 0 0 {name=l8 lab=lbp}
+C {lab_pin.sym} 760 350 0 0 {name=l9 lab=b1}
+C {lab_pin.sym} 880 350 0 0 {name=l10 lab=e1}
+C {lab_pin.sym} 1000 350 0 0 {name=l11 lab=c1}
+C {lab_pin.sym} 1120 350 0 0 {name=l12 lab=feed1}
+C {lab_pin.sym} 1120 440 0 1 {name=l13 lab=vss}
