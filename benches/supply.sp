@@ -24,17 +24,33 @@ Xlow inl outl iref1l iref2l vccl 0 lna
 Cpadl outl 0 100f
 Voutl outl 0 dc 0 ac 0 portnum 4 z0 50
 
+* Copy at the corner's own supply, ports 5 and 6
+Vsupn supn 0 dc {vdd}
+Lbondn supn bondn 1n
+Rbondn bondn vccn 0.2
+Iref1n vccn iref1n 0.25m
+Iref2n vccn iref2n 0.25m
+Vinn inn 0 dc 0 ac 1 portnum 5 z0 50
+Xnominal inn outn iref1n iref2n vccn 0 lna
+Cpadn outn 0 100f
+Voutn outn 0 dc 0 ac 0 portnum 6 z0 50
+
 .control
 sp lin 1 5.25g 5.25g 0
 set wr_singlescale
 set wr_vecnames
 wrdata supply_high.dat S_1_1 S_2_1 S_1_2 S_2_2
 
-* Rename the low copy's terms to write it in the same form
+* Rename the other copies' terms to write them in the same form
 let S_1_1 = S_3_3
 let S_2_1 = S_4_3
 let S_1_2 = S_3_4
 let S_2_2 = S_4_4
 wrdata supply_low.dat S_1_1 S_2_1 S_1_2 S_2_2
+let S_1_1 = S_5_5
+let S_2_1 = S_6_5
+let S_1_2 = S_5_6
+let S_2_2 = S_6_6
+wrdata supply_nominal.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end

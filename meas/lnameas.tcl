@@ -417,11 +417,12 @@ proc lnameas::sp_figures {table} {
         mu_min [lowest $mu_values]
 }
 
-proc lnameas::supply_figures {high_table low_table} {
+proc lnameas::supply_figures {high_table low_table nominal_table} {
     variable center
     set high [s21_db_at $high_table $center]
     set low [s21_db_at $low_table $center]
-    dict create s21_high_db $high s21_low_db $low s21_drop_db [expr {$high - $low}]
+    set nominal [s21_db_at $nominal_table $center]
+    dict create s21_high_db $high s21_nominal_db $nominal s21_low_db $low s21_drop_db [expr {$high - $low}]
 }
 
 # Noise figure
@@ -604,6 +605,69 @@ proc lnameas::power_figures {table from} {
         fail "the mean supply power $average W is not positive"
     }
     dict create power_mw [expr {1000.0 * $average}]
+}
+
+# Plan budgets
+
+# Loaded Q from the phase slope of a node impedance, (f/2)|dphi/df|, taken as a
+# central difference over the rows either side of the centre.
+proc lnameas::loaded_q {frequency impedance row} {
+    if {$row < 1 || $row >= [llength $frequency] - 1} {
+        fail "the loaded Q needs a row either side of [lindex $frequency $row] Hz"
+    }
+    set below [lindex $impedance $row-1]
+    set above [lindex $impedance $row+1]
+    set step [expr {[lindex $frequency $row+1] - [lindex $frequency $row-1]}]
+    foreach value [list $below $above] {
+        if {[cabs $value] == 0} {
+            fail "the node impedance is zero, so its phase is undefined"
+        }
+    }
+
+    # Take the phase step as the angle of the ratio, which never wraps
+    lassign [cmul $above [cconj $below]] re im
+    set turn [expr {atan2($im, $re)}]
+    expr {[lindex $frequency $row] / 2.0 * abs($turn / $step)}
+}
+
+proc lnameas::budget_figures {op_table ac_table} {
+    variable center
+    variable pi
+    set file [dict get $ac_table file]
+    set frequency [scale $ac_table frequency]
+    set row [row_at $frequency $center]
+    if {$row < 0} {
+        fail [format "%s has no row at %.4g GHz" $file [expr {$center / 1e9}]]
+    }
+    set z_c1 [complex_column $ac_table z_c1]
+    set z_b1 [complex_column $ac_table z_b1]
+
+    # Take the base capacitance from the reactance alone
+    lassign [lindex $z_b1 $row] re im
+    if {!($im < 0)} {
+        fail "$file: the base of Q1 is not capacitive at the centre (reactance $im ohm)"
+    }
+    set ctot [expr {-1.0 / (2.0 * $pi * [lindex $frequency $row] * $im)}]
+
+    set figures [dict create \
+        zc1_ohm [cabs [lindex $z_c1 $row]] \
+        c1_loaded_q [loaded_q $frequency $z_c1 $row] \
+        ctot_pf [expr {$ctot * 1e12}]]
+
+    # Read the bias point
+    if {[dict get $op_table rows] != 1} {
+        fail "[dict get $op_table file] holds [dict get $op_table rows] rows, the bias point needs one"
+    }
+    foreach {name vector unit} {
+        ie_q1_ma ie_q1 1e3
+        ie_q2_ma ie_q2 1e3
+        rd_drop_v rd_drop 1
+        iref1_v iref1_pin 1
+        iref2_v iref2_pin 1
+    } {
+        dict set figures $name [expr {[lindex [column $op_table $vector] 0] * $unit}]
+    }
+    return $figures
 }
 
 # Post scripts

@@ -190,6 +190,7 @@ test post-noise-resistance "noise figure against a 100 ohm source" -body {
 test post-supply "supply drop from interpolated complex S21" -body {
     figures_of supply [list [file join $root tests cases supply]]
 } -result [list s21_high_db [format %.4f [expr {20.0 * log10(8.0)}]] \
+    s21_nominal_db [format %.4f [expr {20.0 * log10(7.5)}]] \
     s21_low_db [format %.4f [expr {20.0 * log10(7.0)}]] \
     s21_drop_db [format %.4f [expr {20.0 * log10(8.0 / 7.0)}]]]
 
@@ -198,6 +199,7 @@ test post-supply-signed "supply drop keeps its sign" -body {
     file mkdir $folder
     file copy -force [file join $root tests cases supply supply_high.dat] [file join $folder supply_low.dat]
     file copy -force [file join $root tests cases supply supply_low.dat] [file join $folder supply_high.dat]
+    file copy -force [file join $root tests cases supply supply_nominal.dat] $folder
     dict get [figures_of supply [list $folder]] s21_drop_db
 } -result [format %.4f [expr {-20.0 * log10(8.0 / 7.0)}]]
 
@@ -294,6 +296,7 @@ foreach {bench source file column arguments} [list \
     noise [file join $root tests cases noise] noise.dat inoise_spectrum {} \
     supply [file join $root tests cases supply] supply_high.dat S_2_1 {} \
     supply [file join $root tests cases supply] supply_low.dat S_2_1 {} \
+    supply [file join $root tests cases supply] supply_nominal.dat S_2_1 {} \
     large [file join $scratch large] large.dat vout {-from 0.5e-9} \
     large [file join $scratch large] largesp.dat S_2_1 {-from 0.5e-9} \
     power [file join $scratch power] power.dat isup {-from 1e-9} \

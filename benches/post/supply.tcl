@@ -8,5 +8,6 @@ lnameas::post supply {
     set folder [dict get $options folder]
     set high [lnameas::load $folder supply_high.dat]
     set low [lnameas::load $folder supply_low.dat]
-    lnameas::figures [lnameas::supply_figures $high $low]
+    set nominal [lnameas::load $folder supply_nominal.dat]
+    lnameas::figures [lnameas::supply_figures $high $low $nominal]
 }
