@@ -1,9 +1,9 @@
 # LNA build and checks
 
-BENCHES := sp noise large supply power iip3
+BENCHES := sp noise large supply power iip3 budget
 CONFIGS := signoff/lna.toml
 
-.PHONY: all netlist results gopt test check crossings clean
+.PHONY: all netlist results gopt budget test check clean
 
 all: results
 
@@ -22,12 +22,16 @@ results: netlist
 gopt:
 	tclsh scripts/gopt.tcl
 
+# Hold the plan's budgets at every corner
+budget: netlist
+	tclsh scripts/budget.tcl
+
 # Run the measurement tests
 test:
 	tclsh tests/all.tcl
 
 # Run the tests and the sign-off
-check: netlist test
+check: netlist test budget
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -90,7 +90,10 @@ Findings
        \|S22\| are both near 0.98 in any AC-coupled version.
      - cosmetic
      - μ is printed as the margin figure. The rows K > 1 and \|Δ\| < 1 stand.
-     - sp bench prints mu_min
+       μ itself reads 1.015 at 0.5 GHz against its 1.1 target, because μ
+       tends to 1/\|S22\| where the gain is low. It stands open in
+       signoff/pending until a lossy low-frequency shunt at rfout is reviewed.
+     - sp bench prints mu_min, and ``make budget`` holds it at tt
    * - 11
      - An iref range of 0.1 to 0.25 mA promises what the design cannot run
        on. At 0.1 mA S21 falls to about 13 dB.

@@ -528,6 +528,19 @@ proc lnameas::window_peak {times values start end} {
     largest_magnitude $inside
 }
 
+proc lnameas::window_low {times values start end} {
+    set inside {}
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $end} {
+            lappend inside $value
+        }
+    }
+    if {![llength $inside]} {
+        fail "no sample lies between $start s and $end s"
+    }
+    lowest $inside
+}
+
 # Large-signal figures
 
 proc lnameas::transducer_gain_db {vout vemf} {
@@ -547,13 +560,17 @@ proc lnameas::large_figures {table sp_table from} {
     set gain [transducer_gain_db [dft $times $vout $center $start $end] [dft $times $vemf $center $start $end]]
     set s21 [s21_db_at $sp_table $center]
 
-    # Find the highest collector swing
-    set peaks [lmap name [matching_columns $table vce_*] {
+    # Find the highest collector swing and the lowest trough
+    set names [matching_columns $table vce_*]
+    set peaks [lmap name $names {
         window_peak $times [column $table $name] $start $end
+    }]
+    set troughs [lmap name $names {
+        window_low $times [column $table $name] $start $end
     }]
 
     dict create gain_db $gain s21_db $s21 gain_drop_db [expr {abs($s21 - $gain)}] \
-        vce_peak_v [highest $peaks]
+        vce_peak_v [highest $peaks] vce_trough_v [lowest $troughs]
 }
 
 proc lnameas::intercept_dbm {pin fundamental_dbm intermod_dbm} {
@@ -668,6 +685,78 @@ proc lnameas::budget_figures {op_table ac_table} {
         dict set figures $name [expr {[lindex [column $op_table $vector] 0] * $unit}]
     }
     return $figures
+}
+
+# Read the lines "BENCH CORNER: name=value, ..." that signoff sim prints into a
+# dictionary keyed by what stands between the bench and the colon (a corner,
+# or a corner and a supply such as "fast_cold vdd=1.32"), each a dictionary of
+# figures. Any other line that starts with the bench's name is an error, so no
+# figure is lost unseen.
+proc lnameas::sim_figures {text bench} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $bench]} {
+        fail "'$bench' is not a bench name"
+    }
+    set corners [dict create]
+    foreach line [split $text \n] {
+        if {![string match "$bench *" $line]} {
+            continue
+        }
+        if {![regexp "^$bench (\[^:\]+): (.+)\$" $line -> corner items]} {
+            fail "unparsed line: $line"
+        }
+        if {[dict exists $corners $corner]} {
+            fail "corner $corner is printed twice"
+        }
+        set values [dict create]
+        foreach item [split $items ,] {
+            set item [string trim $item]
+            if {![regexp {^([a-z][a-z0-9_]*)=(\S+)$} $item -> name value] || ![is_number $value]} {
+                fail "unparsed figure '$item' in: $line"
+            }
+            dict set values $name [number $value]
+        }
+        dict set corners $corner $values
+    }
+    if {![dict size $corners]} {
+        fail "no line of bench $bench was printed"
+    }
+    return $corners
+}
+
+# Hold figures to bounds. Each bound is {name min max corners}, with an empty
+# min or max for none and * for every expected corner. Every corner a bound
+# names must print its figure. The result is a list of {corner name value bound met}.
+proc lnameas::hold {corners expected bounds} {
+    foreach corner $expected {
+        if {![dict exists $corners $corner]} {
+            fail "corner $corner was not printed"
+        }
+    }
+    set rows {}
+    foreach bound $bounds {
+        lassign $bound name low high only
+        foreach corner [expr {$only eq "*" ? $expected : $only}] {
+            if {![dict exists $corners $corner]} {
+                fail "corner $corner was not printed"
+            }
+            if {![dict exists $corners $corner $name]} {
+                fail "corner $corner printed no figure $name"
+            }
+            set value [dict get $corners $corner $name]
+            set met 1
+            set text {}
+            if {$low ne ""} {
+                lappend text "at least $low"
+                if {!($value >= $low)} {set met 0}
+            }
+            if {$high ne ""} {
+                lappend text "at most $high"
+                if {!($value <= $high)} {set met 0}
+            }
+            lappend rows [list $corner $name $value [join $text { and }] $met]
+        }
+    }
+    return $rows
 }
 
 # Post scripts

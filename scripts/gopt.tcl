@@ -4,10 +4,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set deck [file join $root benches gopt.sp]
 set build [file join $root build gopt]
 
-set counts {1 2 3 4 5 6}
+# Each point is a count of Nx=10 instances and the side of a square cap_cmim
+# from base to emitter (0 for none). The last point is Q1 as built, with Cex.
+set points {{1 0} {2 0} {3 0} {4 0} {5 0} {6 0} {3 19}}
 set corners {
-    tt       {hbt_typ 27 1.0}
-    slow_hot {hbt_wcs 85 0.9}
+    tt       {hbt_typ cap_typ 27 1.0}
+    slow_hot {hbt_wcs cap_wcs 85 0.9}
 }
 set iset 2.5e-3
 set frequency 5.25e9
@@ -32,11 +34,12 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
 }
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 set library [file join $kit models cornerHBT.lib]
+set cap_library [file join $kit models cornerCAP.lib]
 set osdi {}
 foreach name {psp103 psp103_nqs r3_cmc mosvar} {
     lappend osdi [file join $kit osdi $name.osdi]
 }
-foreach path [list $deck $library {*}$osdi] {
+foreach path [list $deck $library $cap_library {*}$osdi] {
     if {![file isfile $path]} {
         fail "missing file $path"
     }
@@ -50,9 +53,14 @@ proc write_file {path text} {
 }
 
 # Write one point's corner and instances
-proc point_include {library section temperature vce count} {
+proc point_include {library section cap_library cap_section temperature vce count cex} {
     set text "* Q1 as $count instances of npn13G2, Nx=10 each\n"
     append text ".lib $library $section\n"
+    if {$cex > 0} {
+        append text "* Cex from base to emitter, as in lna_stage1\n"
+        append text ".lib $cap_library $cap_section\n"
+        append text "XCex b e cap_cmim w=${cex}e-6 l=${cex}e-6 m=1\n"
+    }
     append text ".temp $temperature\n"
     append text ".param vce=$vce\n"
     for {set index 1} {$index <= $count} {incr index} {
@@ -121,19 +129,24 @@ foreach path $osdi {
 set rows {}
 set started [clock milliseconds]
 foreach {corner setting} $corners {
-    lassign $setting section temperature target
-    foreach count $counts {
+    lassign $setting section cap_section temperature target
+    foreach point $points {
+        lassign $point count cex
         set emitters [expr {10 * $count}]
         set label "$corner, $count x Nx=10 ($emitters emitters)"
+        set cex_text [expr {$cex > 0 ? "$cex um" : "none"}]
+        if {$cex > 0} {
+            append label ", Cex $cex um"
+        }
         puts "gopt: running $label"
         flush stdout
 
         # Run one point in its own folder
-        set folder [file join $build run ${corner}_k$count]
+        set folder [file join $build run ${corner}_k${count}_c$cex]
         file mkdir $folder
         write_file [file join $folder .spiceinit] $spiceinit
         write_file [file join $folder gopt_point.inc] \
-            [point_include $library $section $temperature $target $count]
+            [point_include $library $section $cap_library $cap_section $temperature $target $count $cex]
         set here [pwd]
         cd $folder
         set status [catch {
@@ -178,7 +191,7 @@ foreach {corner setting} $corners {
         set xopt [expr {$z0 * ($gamma_im * $re - (1.0 + $gamma_re) * $im) / $denominator}]
         set angle [expr {atan2($gamma_im, $gamma_re) * 180.0 / acos(-1.0)}]
 
-        lappend rows [list $corner $emitters \
+        lappend rows [list $corner $emitters $cex_text \
             [format %.4f [expr {$ic * 1e3}]] \
             [format %.1f $ropt] [format %.1f $xopt] \
             [format %.3f $magnitude] [format %.1f $angle] \
@@ -190,7 +203,7 @@ foreach {corner setting} $corners {
 }
 
 # Size the table columns
-set header {Corner Emitters {IC (mA)} {Ropt (ohm)} {Xopt (ohm)} {Gamma_opt mag} \
+set header {Corner Emitters {Cex side} {IC (mA)} {Ropt (ohm)} {Xopt (ohm)} {Gamma_opt mag} \
     {Gamma_opt angle (deg)} {NFmin (dB)} {Rn (ohm)} {NF at 50 ohm (dB)}}
 set widths [lmap title $header {string length $title}]
 foreach row $rows {

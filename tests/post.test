@@ -203,15 +203,16 @@ test post-supply-signed "supply drop keeps its sign" -body {
     dict get [figures_of supply [list $folder]] s21_drop_db
 } -result [format %.4f [expr {-20.0 * log10(8.0 / 7.0)}]]
 
-test post-large "compression of the cubic and the largest |vce|" -body {
+test post-large "compression of the cubic, the largest |vce| and the lowest vce" -body {
     set figures [figures_of large [list [file join $scratch large] -from 0.5e-9]]
     set gain [expr {20.0 * log10($a1 - 0.75 * $a3 * $large_amplitude ** 2)}]
     list [dict keys $figures] \
         [expr {abs([dict get $figures gain_db] - $gain) < 0.002}] \
         [dict get $figures s21_db] \
         [expr {abs([dict get $figures gain_drop_db] - (20.0 - $gain)) < 0.002}] \
-        [dict get $figures vce_peak_v]
-} -result {{gain_db s21_db gain_drop_db vce_peak_v} 1 20.0000 1 1.4500}
+        [dict get $figures vce_peak_v] \
+        [expr {abs([dict get $figures vce_trough_v] - 0.35) < 2e-3}]
+} -result {{gain_db s21_db gain_drop_db vce_peak_v vce_trough_v} 1 20.0000 1 1.4500 1}
 
 test post-power "mean supply power after the surge" -body {
     dict get [figures_of power [list [file join $scratch power] -from $power_start]] power_mw

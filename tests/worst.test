@@ -99,7 +99,7 @@ foreach {name s21_values s11_values} {
 }
 
 # Collector swing
-puts "testing the largest |vce| over HBTs given in both orders"
+puts "testing the largest |vce| and the lowest vce over HBTs given in both orders"
 
 # Q1 settles from 2.5 V, which lies before the window and must not count.
 proc write_large {folder first_offset first_swing second_swing} {
@@ -118,10 +118,10 @@ proc write_large {folder first_offset first_swing second_swing} {
         {{5.25e9 0.1 0 10 0 0.01 0 0.1 0}}
 }
 
-foreach {name first_offset first_swing second_swing expected} {
-    first-higher 0.9 0.55 0.40 1.45
-    second-higher 0.9 0.40 0.55 1.45
-    negative-extreme -0.5 1.0 0.40 1.5
+foreach {name first_offset first_swing second_swing expected trough} {
+    first-higher 0.9 0.55 0.40 1.45 0.35
+    second-higher 0.9 0.40 0.55 1.45 0.35
+    negative-extreme -0.5 1.0 0.40 1.5 -1.5
 } {
     set folder [file join $scratch large-$name]
     file mkdir $folder
@@ -132,6 +132,10 @@ foreach {name first_offset first_swing second_swing expected} {
     test vce-$name "largest |vce|, $name" -body {
         dict get $figures vce_peak_v
     } -match near -result [list $expected 2e-3]
+
+    test vce-trough-$name "lowest vce, $name" -body {
+        dict get $figures vce_trough_v
+    } -match near -result [list $trough 2e-3]
 }
 
 file delete -force $scratch
