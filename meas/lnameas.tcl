@@ -515,7 +515,7 @@ proc lnameas::dft {times values frequency start end} {
     list [expr {$factor * [trapezoid $clipped_times $cosine]}] [expr {$factor * [trapezoid $clipped_times $sine]}]
 }
 
-proc lnameas::window_peak {times values start end} {
+proc lnameas::window_values {times values start end} {
     set inside {}
     foreach time $times value $values {
         if {$time >= $start && $time <= $end} {
@@ -525,20 +525,15 @@ proc lnameas::window_peak {times values start end} {
     if {![llength $inside]} {
         fail "no sample lies between $start s and $end s"
     }
-    largest_magnitude $inside
+    return $inside
+}
+
+proc lnameas::window_peak {times values start end} {
+    largest_magnitude [window_values $times $values $start $end]
 }
 
 proc lnameas::window_low {times values start end} {
-    set inside {}
-    foreach time $times value $values {
-        if {$time >= $start && $time <= $end} {
-            lappend inside $value
-        }
-    }
-    if {![llength $inside]} {
-        fail "no sample lies between $start s and $end s"
-    }
-    lowest $inside
+    lowest [window_values $times $values $start $end]
 }
 
 # Large-signal figures
