@@ -96,15 +96,22 @@ Lowest vc - ve at 1.08 V (V)              ≥ 0.5                              0
 Four budgets miss and stand in ``signoff/pending``, each with every row of the
 specification that it serves met.
 
-The currents are low because iref1 also supplies Q1's base current, about
-0.016 mA, so the 3:30 emitter mirror gives ten times 0.234 mA. Q2 has the same
-cause. A base-current helper has no headroom at 1.08 V, and no whole count of
-Nx = 10 instances gives the 1:10.7 that would make up for it.
+The currents are low because the lumped coil model keeps its 5.25 GHz loss
+resistor at DC. Le1 puts 1.37 Ω under Q1's emitter and Le2 puts 1.71 Ω under
+Q2's, which drop 3.2 mV and 4.6 mV. The replicas have their emitters on vss
+and do not see these drops. The base currents are small (2.9 µA for Q1 and
+3.4 µA for Q2 at tt) and are not the cause. An op run of the budget deck at tt
+with the coils' resistors shorted gives 2.53 mA and 2.99 mA (2026-12-23, on a
+copy of the schematic netlist). A matching rsil under each replica would
+restore the ratio, but it must be sized to the real DC resistance of the
+coils, which is not known yet and is a figure for the datasheet.
 
-Ctot is high because Cex is 19 µm, the size that holds K above 1 (see the
-first failure below). On copies of the schematic netlist with the coils left
-as they are, Cex of 15 µm gives 0.89 pF but K of 0.58 at fast_cold, and 13 µm
-gives 0.80 pF with K of 0.15 (sp and budget benches, 2026-12-23).
+Ctot is high because Cex is 19 µm, which keeps K at 1.59 (see the first
+failure below). On copies of the schematic netlist with the coils left as they
+are, Cex of 17 µm gives 0.98 pF with K of 1.06 at fast_cold, 15 µm gives
+0.89 pF but K of 0.58, and 13 µm gives 0.80 pF with K of 0.15 (sp and budget
+benches at tt and fast_cold, 2026-12-23). Ctot under 0.9 pF therefore costs
+the stability rows.
 
 μ is low at 0.5 GHz. There S21 and S12 are small, so μ tends to 1/\|S22\|,
 and the AC-coupled output is nearly lossless (\|S22\| = 0.984 at tt). A μ of

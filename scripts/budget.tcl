@@ -37,23 +37,30 @@ proc pending_budgets {path} {
     return $rows
 }
 
-# Run each bench once at every corner
+# Run each bench once at the corners its bounds use
 # Mismatch samples are left out with --samples 0, because the budgets are
 # nominal figures and a sampled line carries ranges, not numbers.
 if {[catch {
     set rows {}
     foreach bench [lsort -unique [lmap bound $bounds {lindex $bound 0}]] {
-        set command [list signoff sim $config $bench --corner [join $corners ,] --samples 0]
+        set own [lmap bound $bounds {
+            if {[lindex $bound 0] ne $bench} continue
+            lrange $bound 1 end
+        }]
+        set used {}
+        foreach bound $own {
+            set keys [lindex $bound 3]
+            foreach key [expr {$keys eq "*" ? $corners : $keys}] {
+                lappend used [lindex $key 0]
+            }
+        }
+        set command [list signoff sim $config $bench --corner [join [lsort -unique $used] ,] --samples 0]
         puts "budget: running $command"
         flush stdout
         if {[catch {exec {*}$command 2>@1} text]} {
             lnameas::fail "signoff sim failed:\n$text"
         }
         set figures [lnameas::sim_figures $text $bench]
-        set own [lmap bound $bounds {
-            if {[lindex $bound 0] ne $bench} continue
-            lrange $bound 1 end
-        }]
         foreach row [lnameas::hold $figures $corners $own] {
             lappend rows [linsert $row 1 $bench]
         }

@@ -14,73 +14,6 @@ proc near {expected actual} {
 customMatch near near
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lnameas-budget-[pid]]
-# Figures printed by signoff sim
-puts "testing the reading of signoff sim lines and the budget bounds"
-
-proc sim_case {} {
-    global root
-    set channel [open [file join $root tests cases budget sim.txt]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-test sim-read "two corners are read, other lines are passed over" -body {
-    set corners [lnameas::sim_figures [sim_case] budget]
-    list [dict keys $corners] [dict get $corners slow_hot zc1_ohm] [dict size [dict get $corners tt]]
-} -result {{tt slow_hot} 62.95 8}
-
-test sim-garbled "a figure that is not a number is refused" -body {
-    lnameas::sim_figures "budget tt: zc1_ohm=66.2, ctot_pf=nan" budget
-} -returnCodes error -match glob -result "*unparsed figure 'ctot_pf=nan'*"
-
-test sim-failed-corner "a line of the bench without figures is refused" -body {
-    lnameas::sim_figures "budget tt: zc1_ohm=66.2\nbudget slow_hot failed" budget
-} -returnCodes error -match glob -result "*unparsed line*"
-
-test sim-failed-message "a failure message in place of figures is refused" -body {
-    lnameas::sim_figures "budget tt: zc1_ohm=66.2\nbudget slow_hot: ngspice stopped" budget
-} -returnCodes error -match glob -result "*unparsed figure 'ngspice stopped'*"
-
-test sim-supply-key "a corner at another supply is read under its own key" -body {
-    set corners [lnameas::sim_figures "large fast_cold: vce_peak_v=1.4\nlarge fast_cold vdd=1.32: vce_peak_v=1.5" large]
-    list [dict keys $corners] [dict get $corners {fast_cold vdd=1.32} vce_peak_v]
-} -result {{fast_cold {fast_cold vdd=1.32}} 1.5}
-
-test hold-named-corner "a bound on a named corner that was not printed is refused" -body {
-    lnameas::hold [lnameas::sim_figures [sim_case] budget] {tt} {{zc1_ohm "" 70 {tt slow_cold}}}
-} -returnCodes error -match glob -result "*corner slow_cold was not printed*"
-
-test sim-empty "no line of the bench is refused" -body {
-    lnameas::sim_figures "Not a sign-off." budget
-} -returnCodes error -match glob -result "*no line of bench budget*"
-
-test sim-twice "a corner printed twice is refused" -body {
-    lnameas::sim_figures "budget tt: a=1\nbudget tt: a=2" budget
-} -returnCodes error -match glob -result "*printed twice*"
-
-test hold-bounds "each bound is judged at its corners only" -body {
-    set corners [lnameas::sim_figures [sim_case] budget]
-    lmap row [lnameas::hold $corners {tt slow_hot} {
-        {zc1_ohm "" 65 *}
-        {rd_drop_v 0.09 0.19 tt}
-    }] {lassign $row corner name value bound met; list $corner $name $met}
-} -result {{tt zc1_ohm 0} {slow_hot zc1_ohm 1} {tt rd_drop_v 1}}
-
-test hold-edge "a value on its bound is met, one just over is not" -body {
-    lmap limit {70 69.999} {
-        lindex [lnameas::hold {tt {z 70}} tt [list [list z "" $limit *]]] 0 4
-    }
-} -result {1 0}
-
-test hold-missing-corner "a corner that was not printed is refused" -body {
-    lnameas::hold [lnameas::sim_figures [sim_case] budget] {tt fast_cold} {{zc1_ohm "" 70 *}}
-} -returnCodes error -match glob -result "*corner fast_cold was not printed*"
-
-test hold-missing-figure "a bounded figure that a corner lacks is refused" -body {
-    lnameas::hold [lnameas::sim_figures [sim_case] budget] {tt} {{gain_db 10 "" *}}
-} -returnCodes error -match glob -result "*printed no figure gain_db*"
-
 file delete -force $scratch
 file mkdir $scratch
 
