@@ -15,8 +15,6 @@ T {Q2 replica, 2 emitters against 24 (1:12)} 1540 520 0 0 0.25 0.25 {}
 T {core supply decoupling} 2560 -660 0 0 0.25 0.25 {}
 T {damps the bond wire against Cdec
 near 1.9 GHz, else K drops below 1} 2780 -700 0 0 0.25 0.25 {}
-T {wire load estimates} 0 560 0 0 0.4 0.4 {}
-T {15 fF on nets leaving the core, 5 fF on local nodes} 0 600 0 0 0.25 0.25 {}
 N 0 -560 120 -560 {lab=iref1}
 N 120 -560 440 -560 {lab=iref1}
 N 440 -560 640 -560 {lab=iref1}
@@ -103,20 +101,6 @@ N 2660 -440 2660 -280 {lab=vss}
 N 2820 -340 2820 -280 {lab=vss}
 N 2600 -280 2660 -280 {lab=vss}
 N 2660 -280 2820 -280 {lab=vss}
-N 40 660 40 690 {lab=iref1}
-N 200 660 200 690 {lab=iref2}
-N 360 660 360 690 {lab=rb1}
-N 520 660 520 690 {lab=rb2}
-N 680 660 680 690 {lab=snub}
-N 40 750 40 780 {lab=vss}
-N 200 750 200 780 {lab=vss}
-N 360 750 360 780 {lab=vss}
-N 520 750 520 780 {lab=vss}
-N 680 750 680 780 {lab=vss}
-N 40 780 200 780 {lab=vss}
-N 200 780 360 780 {lab=vss}
-N 360 780 520 780 {lab=vss}
-N 520 780 680 780 {lab=vss}
 C {iopin.sym} -200 -760 0 0 {name=p1 lab=iref1}
 C {iopin.sym} -200 -730 0 0 {name=p2 lab=iref2}
 C {iopin.sym} -200 -700 0 0 {name=p3 lab=vcc}
@@ -152,12 +136,7 @@ C {sg13g2_pr/rppd.sym} 1880 430 0 0 {name=Rr2l w=0.5e-6 l=9.6e-6 model=rppd body
 C {sg13g2_pr/cap_cmim.sym} 1680 -470 0 0 {name=Cb2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2660 -470 0 0 {name=Cdec model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 2820 -470 0 0 {name=Rsnub w=4e-6 l=5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 2820 -370 0 0 {name=Csnub model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 40 720 0 0 {name=Cp1 model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 200 720 0 0 {name=Cp2 model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 360 720 0 0 {name=Cp3 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 520 720 0 0 {name=Cp4 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 680 720 0 0 {name=Cp5 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2820 -370 0 0 {name=Csnub model=cap_cmim w=50e-6 l=50e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 0 -560 0 0 {name=l1 sig_type=std_logic lab=iref1}
 C {lab_pin.sym} 640 -420 0 0 {name=l2 sig_type=std_logic lab=r1n1}
 C {lab_pin.sym} 640 -340 0 0 {name=l3 sig_type=std_logic lab=r1n2}
@@ -192,9 +171,3 @@ C {lab_pin.sym} 1680 -400 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2600 -560 0 0 {name=l32 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2820 -420 0 0 {name=l33 sig_type=std_logic lab=snub}
 C {lab_pin.sym} 2600 -280 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 40 660 0 0 {name=l35 sig_type=std_logic lab=iref1}
-C {lab_pin.sym} 200 660 0 0 {name=l36 sig_type=std_logic lab=iref2}
-C {lab_pin.sym} 360 660 0 0 {name=l37 sig_type=std_logic lab=rb1}
-C {lab_pin.sym} 520 660 0 0 {name=l38 sig_type=std_logic lab=rb2}
-C {lab_pin.sym} 680 660 0 0 {name=l39 sig_type=std_logic lab=snub}
-C {lab_pin.sym} 40 780 0 0 {name=l40 sig_type=std_logic lab=vss}

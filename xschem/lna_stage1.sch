@@ -17,8 +17,6 @@ T {holds c1 low
 T {base ballast} 290 50 0 0 0.25 0.25 {}
 T {~5 kohm feed, 1/10 of replica
 noise < 0.15 dB of NF} 290 160 0 0 0.25 0.25 {}
-T {wire load estimates} 440 270 0 0 0.3 0.3 {}
-T {15 fF on nets leaving the core, 5 fF on feed1} 440 300 0 0 0.25 0.25 {}
 N 60 -200 150 -200 {lab=rfin}
 N 210 -200 300 -200 {lab=lbp}
 N 100 0 260 0 {lab=b1}
@@ -51,17 +49,6 @@ N 820 0 850 0 {lab=vss}
 N 1020 0 1050 0 {lab=vss}
 N 740 0 780 0 {lab=b1}
 N 940 0 980 0 {lab=b1}
-N 520 410 520 440 {lab=vss}
-N 640 410 640 440 {lab=vss}
-N 760 410 760 440 {lab=vss}
-N 880 410 880 440 {lab=vss}
-N 1000 410 1000 440 {lab=vss}
-N 1120 410 1120 440 {lab=vss}
-N 520 440 640 440 {lab=vss}
-N 640 440 760 440 {lab=vss}
-N 760 440 880 440 {lab=vss}
-N 880 440 1000 440 {lab=vss}
-N 1000 440 1120 440 {lab=vss}
 C {iopin.sym} 60 -200 2 0 {name=p1 lab=rfin}
 C {iopin.sym} 300 -200 0 0 {name=p2 lab=lbp}
 C {iopin.sym} 100 0 2 0 {name=p3 lab=b1}
@@ -124,16 +111,3 @@ spiceprefix=X
 b=0
 m=1}
 C {lab_pin.sym} 260 120 0 0 {name=l6 lab=feed1}
-C {sg13g2_pr/cap_cpara.sym} 520 380 0 0 {name=Cp1 model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 640 380 0 0 {name=Cp2 model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 760 380 0 0 {name=Cp3 model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 880 380 0 0 {name=Cp4 model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1000 380 0 0 {name=Cp5 model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1120 380 0 0 {name=Cp6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 350 0 0 {name=l7 lab=rfin}
-C {lab_pin.sym} 640 350 0 0 {name=l8 lab=lbp}
-C {lab_pin.sym} 760 350 0 0 {name=l9 lab=b1}
-C {lab_pin.sym} 880 350 0 0 {name=l10 lab=e1}
-C {lab_pin.sym} 1000 350 0 0 {name=l11 lab=c1}
-C {lab_pin.sym} 1120 350 0 0 {name=l12 lab=feed1}
-C {lab_pin.sym} 1120 440 0 1 {name=l13 lab=vss}

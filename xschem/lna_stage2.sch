@@ -20,8 +20,6 @@ T {bypass at cold end of Lc2} 860 -220 0 0 0.25 0.25 {}
 T {output L-match series arm,
 sets c2 swing, do not shrink} 1130 -190 0 0 0.25 0.25 {}
 T {output L-match shunt arm} 1290 -45 0 0 0.25 0.25 {}
-T {wire load estimates} 480 270 0 0 0.35 0.35 {}
-T {5 fF inner nets, 15 fF nets leaving the core} 480 480 0 0 0.25 0.25 {}
 N -160 0 -90 0 {lab=c1}
 N -30 0 60 0 {lab=b2}
 N 60 0 200 0 {lab=b2}
@@ -66,24 +64,6 @@ N 760 -300 760 -260 {lab=vc2}
 N 760 -260 760 -230 {lab=vc2}
 N 760 -260 1060 -260 {lab=vc2}
 N 760 -170 760 -150 {lab=vss}
-N 520 330 520 350 {lab=b2}
-N 620 330 620 350 {lab=feed2}
-N 720 330 720 350 {lab=e2}
-N 820 330 820 350 {lab=c2}
-N 920 330 920 350 {lab=vc2}
-N 1020 330 1020 350 {lab=rfout}
-N 520 410 520 440 {lab=vss}
-N 620 410 620 440 {lab=vss}
-N 720 410 720 440 {lab=vss}
-N 820 410 820 440 {lab=vss}
-N 920 410 920 440 {lab=vss}
-N 1020 410 1020 440 {lab=vss}
-N 440 440 520 440 {lab=vss}
-N 520 440 620 440 {lab=vss}
-N 620 440 720 440 {lab=vss}
-N 720 440 820 440 {lab=vss}
-N 820 440 920 440 {lab=vss}
-N 920 440 1020 440 {lab=vss}
 C {iopin.sym} -160 0 0 1 {name=p1 lab=c1}
 C {iopin.sym} 200 -60 0 0 {name=p2 lab=b2}
 C {iopin.sym} 1000 160 0 0 {name=p3 lab=e2}
@@ -112,15 +92,3 @@ C {lab_pin.sym} 760 -150 0 1 {name=l7 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 -80 3 0 {name=C3 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1200 -50 0 0 {name=C4 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 380 0 0 {name=Cp1 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 620 380 0 0 {name=Cp2 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 720 380 0 0 {name=Cp3 model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 820 380 0 0 {name=Cp4 model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 920 380 0 0 {name=Cp5 model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1020 380 0 0 {name=Cp6 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 520 330 0 0 {name=l9 lab=b2}
-C {lab_pin.sym} 620 330 0 0 {name=l10 lab=feed2}
-C {lab_pin.sym} 720 330 0 0 {name=l11 lab=e2}
-C {lab_pin.sym} 820 330 0 0 {name=l12 lab=c2}
-C {lab_pin.sym} 920 330 0 0 {name=l13 lab=vc2}
-C {lab_pin.sym} 1020 330 0 0 {name=l14 lab=rfout}
