@@ -9,11 +9,11 @@ Rbonda bonda vcca 0.2
 Iref1a vcca iref1a 0.25m
 Iref2a vcca iref2a 0.25m
 Rsourcea ina 0 50
-Xcorea ina lbpa b1a e1a c1a e2a c2a vc2a outa iref1a iref2a vcca 0 lna_core
+Xcorea ina lbpa b1a e1a vc1a c1a e2a c2a vc2a outa iref1a iref2a vcca 0 lna_core
 XLba lbpa b1a lna_coil l={l_b}
 XLe1a e1a e1sense lna_coil l={l_e1}
 Vie1 e1sense 0 dc 0
-XLc1a vcca c1a lna_coil l={l_c1}
+XLc1a vc1a c1a lna_coil l={l_c1}
 XLe2a e2a e2sense lna_coil l={l_e2}
 Vie2 e2sense 0 dc 0
 XLc2a vc2a c2a lna_coil l={l_c2}
@@ -30,9 +30,9 @@ Rbondb bondb vccb 0.2
 Iref1b vccb iref1b 0.25m
 Iref2b vccb iref2b 0.25m
 Rsourceb inb 0 50
-Xcoreb inb lbpb b1b 0 c1b e2b c2b vc2b outb iref1b iref2b vccb 0 lna_core
+Xcoreb inb lbpb b1b 0 vc1b c1b e2b c2b vc2b outb iref1b iref2b vccb 0 lna_core
 XLbb lbpb 0 lna_coil l={l_b}
-XLc1b vccb c1b lna_coil l={l_c1}
+XLc1b vc1b c1b lna_coil l={l_c1}
 XLe2b e2b 0 lna_coil l={l_e2}
 XLc2b vc2b c2b lna_coil l={l_c2}
 Cpadb outb 0 100f
@@ -52,8 +52,10 @@ let iref1_pin = v(iref1a)
 let iref2_pin = v(iref2a)
 wrdata budget_op.dat ie_q1 ie_q2 rd_drop iref1_pin iref2_pin
 
-* Take the node impedances around the band centre
-ac lin 3 5.2g 5.3g
+* Take the node impedances from 0.5 to 12 GHz
+* The sweep stops at 12 GHz because |Z(c1)| rises again towards the coils'
+* 16 GHz self-resonance, which would hide the tank's own peak.
+ac lin 1151 0.5g 12g
 let z_c1 = v(c1a)
 let z_b1 = v(b1b)
 wrdata budget.dat z_c1 z_b1

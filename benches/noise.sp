@@ -20,7 +20,7 @@ Cpad out 0 100f
 Rload out 0 50 noisy=0
 
 .control
-noise v(out) Vin lin 1 5.25g 5.25g
+noise v(out) Vin lin 21 5.15g 5.35g
 setplot noise1
 set wr_singlescale
 set wr_vecnames

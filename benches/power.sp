@@ -16,7 +16,7 @@ Cpad out 0 100f
 Rload out 0 50
 
 .control
-tran 10p 100n 0 20p uic
+tran 100p 1u 0 100p uic
 let vsup = v(sup)
 let isup = -i(Vsup)
 set wr_singlescale

@@ -16,9 +16,17 @@ Cpad out 0 100f
 Vout out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
-sp lin 1451 0.5g 15g 0
 set wr_singlescale
 set wr_vecnames
+
+* Sweep the two-port
+sp lin 1451 0.5g 15g 0
 wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2
+
+* Take the noise parameters at the band centre
+* ngspice refers NF and NFmin to the simulation temperature, not to 290 K, so
+* they differ from the .noise bench away from 17 C.
+sp lin 1 5.25g 5.25g 1
+wrdata spnoise.dat NF NFmin SOpt Rn
 .endc
 .end

@@ -36,7 +36,7 @@ Cpadn outn 0 100f
 Voutn outn 0 dc 0 ac 0 portnum 6 z0 50
 
 .control
-sp lin 1 5.25g 5.25g 0
+sp lin 21 5.15g 5.35g 0
 set wr_singlescale
 set wr_vecnames
 wrdata supply_high.dat S_1_1 S_2_1 S_1_2 S_2_2

@@ -25,6 +25,18 @@ namespace eval lnameas {
     # Keep the input power given by -pin within this many dB of the source
     variable pin_tolerance_db 0.2
 
+    # A wearable's own 2.4 GHz radio
+    variable rejection_frequency 2.45e9
+
+    # Refuse intercept slopes further than this from 1 and 3 dB/dB
+    variable slope_tolerance 0.3
+
+    # Refuse a power window whose halves differ by more than this fraction
+    variable settle_tolerance 0.002
+
+    # Allow a transient step this much over the largest step, for rounding in wrdata
+    variable step_slack 0.01
+
     variable figures {}
 }
 
@@ -319,6 +331,53 @@ proc lnameas::band_rows {xs low high} {
     return $rows
 }
 
+# Completeness of the data
+
+# Refuse a frequency sweep that lacks rows, at its ends or in its middle.
+proc lnameas::check_sweep {table start stop points} {
+    variable slack
+    set file [dict get $table file]
+    set frequency [scale $table frequency]
+    set rows [dict get $table rows]
+    if {$rows != $points} {
+        fail [format "%s holds %d rows, the sweep has %d from %.4g to %.4g GHz" \
+            $file $rows [expr {int($points)}] [expr {$start / 1e9}] [expr {$stop / 1e9}]]
+    }
+    if {abs([lindex $frequency 0] - $start) > $slack} {
+        fail [format "%s starts at %.6g GHz, the sweep at %.6g GHz" $file \
+            [expr {[lindex $frequency 0] / 1e9}] [expr {$start / 1e9}]]
+    }
+    if {abs([lindex $frequency end] - $stop) > $slack} {
+        fail [format "%s ends at %.6g GHz, the sweep at %.6g GHz" $file \
+            [expr {[lindex $frequency end] / 1e9}] [expr {$stop / 1e9}]]
+    }
+}
+
+# Refuse a transient that stops early or skips more than its largest step.
+proc lnameas::check_run {table until step} {
+    variable step_slack
+    set file [dict get $table file]
+    set times [scale $table time]
+    if {!($step > 0) || !($until > 0)} {
+        fail "the run needs a positive stop time and step, not $until s and $step s"
+    }
+    set last [lindex $times end]
+    if {$last < $until - $step_slack * $step} {
+        fail [format "%s ends at %.6g ns, the run at %.6g ns" $file [expr {$last * 1e9}] [expr {$until * 1e9}]]
+    }
+    if {[lindex $times 0] > $step} {
+        fail [format "%s starts at %.6g ns, the run at 0" $file [expr {[lindex $times 0] * 1e9}]]
+    }
+    set previous [lindex $times 0]
+    foreach time [lrange $times 1 end] {
+        if {$time - $previous > (1.0 + $step_slack) * $step} {
+            fail [format "%s skips from %.6g to %.6g ns, more than the largest step of %.4g ps" \
+                $file [expr {$previous * 1e9}] [expr {$time * 1e9}] [expr {$step * 1e12}]]
+        }
+        set previous $time
+    }
+}
+
 # Worst-case picking
 
 proc lnameas::lowest {values} {
@@ -373,6 +432,7 @@ proc lnameas::sp_figures {table} {
     variable band
     variable center
     variable stability_range
+    variable rejection_frequency
     variable slack
     set file [dict get $table file]
     set frequency [scale $table frequency]
@@ -408,13 +468,53 @@ proc lnameas::sp_figures {table} {
         lappend mu_values [mu $a $b $c $d]
     }
 
+    # Find the gain peak over the whole sweep
+    set magnitudes [lmap value $s21 {cabs $value}]
+    set peak [lsearch -exact $magnitudes [highest $magnitudes]]
+    set s21_min [lowest $s21_band]
+
     dict create \
-        s21_min_db [lowest $s21_band] \
+        s21_min_db $s21_min \
         s11_max_db [highest $s11_band] \
         s21_db [s21_db_at $table $center] \
         k_min [lowest $k] \
         delta_max [highest $determinant] \
-        mu_min [lowest $mu_values]
+        mu_min [lowest $mu_values] \
+        s21_peak_ghz [expr {[lindex $frequency $peak] / 1e9}] \
+        s21_2g45_rejection_db [expr {$s21_min - [s21_db_at $table $rejection_frequency]}]
+}
+
+# Noise parameters of ngspice's sp analysis (NF and NFmin in dB, Rn in ohm)
+proc lnameas::noise_parameters {table} {
+    variable center
+    variable pi
+    set file [dict get $table file]
+    set frequency [scale $table frequency]
+    if {[dict get $table rows] != 1 || [row_at $frequency $center] != 0} {
+        fail [format "%s must hold one row at %.4g GHz" $file [expr {$center / 1e9}]]
+    }
+    set nf [lindex [complex_column $table NF] 0 0]
+    set nfmin [lindex [complex_column $table NFmin] 0 0]
+    set rn [lindex [complex_column $table Rn] 0 0]
+    set gamma [lindex [complex_column $table SOpt] 0]
+    set magnitude [cabs $gamma]
+
+    # Refuse values that no passive source match can give
+    if {!($magnitude < 1.0)} {
+        fail "$file: |Gamma_opt| of $magnitude lies outside the unit circle"
+    }
+    if {!($rn > 0)} {
+        fail "$file: Rn of $rn ohm is not positive"
+    }
+    if {!($nfmin >= 0) || $nf < $nfmin - 1e-6} {
+        fail "$file: NFmin of $nfmin dB does not lie between 0 and NF ($nf dB)"
+    }
+    lassign $gamma re im
+    dict create \
+        gamma_opt_mag $magnitude \
+        gamma_opt_deg [expr {atan2($im, $re) * 180.0 / $pi}] \
+        nfmin_db $nfmin \
+        rn_ohm $rn
 }
 
 proc lnameas::supply_figures {high_table low_table nominal_table} {
@@ -545,15 +645,32 @@ proc lnameas::transducer_gain_db {vout vemf} {
     db20 [expr {2.0 * [cabs $vout] / [cabs $vemf]}]
 }
 
-proc lnameas::large_figures {table sp_table from} {
+# Refuse a source EMF whose available power is not the one given by -pin
+proc lnameas::check_source {emf_amplitude frequency pin} {
+    variable pin_tolerance_db
+    set available [available_dbm $emf_amplitude]
+    if {abs($available - $pin) > $pin_tolerance_db} {
+        fail [format "the source offers %.2f dBm at %.4g GHz, not the %.2f dBm given by -pin" \
+            $available [expr {$frequency / 1e9}] $pin]
+    }
+}
+
+# Small-signal gain from an AC run with the 50 ohm source and load, 2 vout / vemf
+proc lnameas::ac_gain_db {table frequency} {
+    transducer_gain_db [value_at $table vout $frequency] [value_at $table vemf $frequency]
+}
+
+proc lnameas::large_figures {table ac_table from pin} {
     variable center
     set times [scale $table time]
     set vout [column $table vout]
     set vemf [column $table vemf]
     lassign [window $times $from [expr {1.0 / $center}]] start end
 
-    set gain [transducer_gain_db [dft $times $vout $center $start $end] [dft $times $vemf $center $start $end]]
-    set s21 [s21_db_at $sp_table $center]
+    set emf [dft $times $vemf $center $start $end]
+    check_source $emf $center $pin
+    set gain [transducer_gain_db [dft $times $vout $center $start $end] $emf]
+    set s21 [ac_gain_db $ac_table $center]
 
     # Find the highest collector swing and the lowest trough
     set names [matching_columns $table vce_*]
@@ -578,34 +695,64 @@ proc lnameas::iip3_figures {pin low_fundamental_dbm low_intermod_dbm high_fundam
     dict create iip3_dbm [lowest [list $low $high]] iip3_low_dbm $low iip3_high_dbm $high
 }
 
-proc lnameas::two_tone_figures {table from pin} {
+# Output levels in dBm of the products and tones, as {low_intermod low_fundamental
+# high_fundamental high_intermod}, after the source is checked against pin.
+proc lnameas::tone_levels {table from pin} {
     variable tone_low
     variable tone_high
-    variable pin_tolerance_db
     set times [scale $table time]
     set vout [column $table vout]
     set vemf [column $table vemf]
     lassign [window $times $from [expr {1.0 / ($tone_high - $tone_low)}]] start end
 
-    # Check the source against -pin
+    # Check the source at both tones
     foreach tone [list $tone_low $tone_high] {
-        set available [available_dbm [dft $times $vemf $tone $start $end]]
-        if {abs($available - $pin) > $pin_tolerance_db} {
-            fail [format "the source offers %.2f dBm at %.4g GHz, not the %.2f dBm given by -pin" \
-                $available [expr {$tone / 1e9}] $pin]
-        }
+        check_source [dft $times $vemf $tone $start $end] $tone $pin
     }
 
     # Measure tones and products
-    set output {}
+    set levels {}
     foreach tone [list [expr {2 * $tone_low - $tone_high}] $tone_low $tone_high [expr {2 * $tone_high - $tone_low}]] {
-        lappend output [output_dbm [dft $times $vout $tone $start $end]]
+        lappend levels [output_dbm [dft $times $vout $tone $start $end]]
     }
-    lassign $output low_intermod low_fundamental high_fundamental high_intermod
-    iip3_figures $pin $low_fundamental $low_intermod $high_fundamental $high_intermod
+    return $levels
+}
+
+# Intercepts from two drive levels, with the slopes of the tones and products
+# held to 1 and 3 dB/dB on each side.
+proc lnameas::two_level_figures {strong weak strong_pin weak_pin} {
+    variable slope_tolerance
+    set step [expr {double($strong_pin - $weak_pin)}]
+    if {!($step >= 1.0)} {
+        fail "the strong level must lie at least 1 dB over the weak one, not $strong_pin and $weak_pin dBm"
+    }
+    set figures [dict create]
+    set intercepts {}
+    foreach side {low high} fundamental_index [list 1 2] intermod_index [list 0 3] {
+        set fundamental_slope [expr {([lindex $strong $fundamental_index] - [lindex $weak $fundamental_index]) / $step}]
+        set intermod_slope [expr {([lindex $strong $intermod_index] - [lindex $weak $intermod_index]) / $step}]
+        if {abs($fundamental_slope - 1.0) > $slope_tolerance} {
+            fail [format "the %s tone rises %.3f dB/dB, not 1" $side $fundamental_slope]
+        }
+        if {abs($intermod_slope - 3.0) > $slope_tolerance} {
+            fail [format "the %s third-order product rises %.3f dB/dB, not 3" $side $intermod_slope]
+        }
+
+        # Take the worse of the two levels
+        set side_intercepts {}
+        foreach levels [list $strong $weak] pin [list $strong_pin $weak_pin] {
+            lappend side_intercepts [intercept_dbm $pin [lindex $levels $fundamental_index] [lindex $levels $intermod_index]]
+        }
+        dict set figures iip3_${side}_dbm [lowest $side_intercepts]
+        dict set figures fundamental_slope_$side $fundamental_slope
+        dict set figures intermod_slope_$side $intermod_slope
+        lappend intercepts {*}$side_intercepts
+    }
+    dict merge [dict create iip3_dbm [lowest $intercepts]] $figures
 }
 
 proc lnameas::power_figures {table from} {
+    variable settle_tolerance
     set times [scale $table time]
     set last [lindex $times end]
     if {$from < [lindex $times 0] || $from >= $last} {
@@ -616,30 +763,58 @@ proc lnameas::power_figures {table from} {
     if {!($average > 0)} {
         fail "the mean supply power $average W is not positive"
     }
+
+    # Refuse a bias that still moves
+    set middle [expr {0.5 * ($from + $last)}]
+    set early [mean $times $power $from $middle]
+    set late [mean $times $power $middle $last]
+    if {abs($late - $early) > $settle_tolerance * $average} {
+        fail [format "the supply power has not settled: %.4f mW from %.4g to %.4g ns, %.4f mW from there to %.4g ns" \
+            [expr {1000.0 * $early}] [expr {$from * 1e9}] [expr {$middle * 1e9}] [expr {1000.0 * $late}] [expr {$last * 1e9}]]
+    }
     dict create power_mw [expr {1000.0 * $average}]
 }
 
 # Plan budgets
 
-# Loaded Q from the phase slope of a node impedance, (f/2)|dphi/df|, taken as a
-# central difference over the rows either side of the centre.
-proc lnameas::loaded_q {frequency impedance row} {
-    if {$row < 1 || $row >= [llength $frequency] - 1} {
-        fail "the loaded Q needs a row either side of [lindex $frequency $row] Hz"
+# Frequency at which a magnitude falls through level between rows, walking from
+# the peak row in direction -1 or +1
+proc lnameas::crossing {frequency magnitudes peak direction level} {
+    set row $peak
+    while {1} {
+        set next [expr {$row + $direction}]
+        if {$next < 0 || $next >= [llength $magnitudes]} {
+            return ""
+        }
+        set here [lindex $magnitudes $row]
+        set there [lindex $magnitudes $next]
+        if {$there < $level} {
+            set weight [expr {($here - $level) / ($here - $there)}]
+            set low [lindex $frequency $row]
+            return [expr {$low + $weight * ([lindex $frequency $next] - $low)}]
+        }
+        set row $next
     }
-    set below [lindex $impedance $row-1]
-    set above [lindex $impedance $row+1]
-    set step [expr {[lindex $frequency $row+1] - [lindex $frequency $row-1]}]
-    foreach value [list $below $above] {
-        if {[cabs $value] == 0} {
-            fail "the node impedance is zero, so its phase is undefined"
+}
+
+# Loaded Q of a node from the -3 dB width of its impedance peak. The centre is
+# the geometric mean of the two points, which a parallel RLC tank reads exactly.
+proc lnameas::peak_q {frequency impedance} {
+    set magnitudes [lmap value $impedance {cabs $value}]
+    set top [highest $magnitudes]
+    set peak [lsearch -exact $magnitudes $top]
+    set level [expr {$top / sqrt(2.0)}]
+    set peak_frequency [lindex $frequency $peak]
+    set below [crossing $frequency $magnitudes $peak -1 $level]
+    set above [crossing $frequency $magnitudes $peak 1 $level]
+    foreach edge [list $below $above] side {below above} end [list [lindex $frequency 0] [lindex $frequency end]] {
+        if {$edge eq ""} {
+            fail [format "the impedance stays within 3 dB of its %.4g GHz peak %s it, up to the sweep's end at %.4g GHz" \
+                [expr {$peak_frequency / 1e9}] $side [expr {$end / 1e9}]]
         }
     }
-
-    # Take the phase step as the angle of the ratio, which never wraps
-    lassign [cmul $above [cconj $below]] re im
-    set turn [expr {atan2($im, $re)}]
-    expr {[lindex $frequency $row] / 2.0 * abs($turn / $step)}
+    dict create q [expr {sqrt($below * $above) / ($above - $below)}] \
+        frequency $peak_frequency magnitude $top
 }
 
 proc lnameas::budget_figures {op_table ac_table} {
@@ -661,9 +836,12 @@ proc lnameas::budget_figures {op_table ac_table} {
     }
     set ctot [expr {-1.0 / (2.0 * $pi * [lindex $frequency $row] * $im)}]
 
+    set tank [peak_q $frequency $z_c1]
     set figures [dict create \
         zc1_ohm [cabs [lindex $z_c1 $row]] \
-        c1_loaded_q [loaded_q $frequency $z_c1 $row] \
+        zc1_peak_ohm [dict get $tank magnitude] \
+        c1_peak_ghz [expr {[dict get $tank frequency] / 1e9}] \
+        c1_loaded_q [dict get $tank q] \
         ctot_pf [expr {$ctot * 1e12}]]
 
     # Read the bias point
@@ -776,11 +954,6 @@ proc lnameas::arguments {argv defaults} {
             fail "unexpected argument $word"
         }
     }
-    dict for {key value} $options {
-        if {$value eq ""} {
-            fail "option -$key is required"
-        }
-    }
     if {$folder eq ""} {
         if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
             fail "no data folder: give one or set SIGNOFF_DIR"
@@ -789,6 +962,11 @@ proc lnameas::arguments {argv defaults} {
     }
     if {![file isdirectory $folder]} {
         fail "data folder $folder does not exist"
+    }
+    dict for {key value} $options {
+        if {$value eq ""} {
+            fail "option -$key is required"
+        }
     }
     dict set options folder $folder
     return $options

@@ -5,23 +5,27 @@ lappend auto_path [file join $root meas]
 package require lnameas
 cd $root
 
+# Pass any words after the configuration to signoff sim (--out, -j)
 set config [expr {[llength $argv] ? [lindex $argv 0] : "signoff/lna.toml"}]
+set sim_options [lrange $argv 1 end]
 set corners {tt slow_hot slow_cold fast_cold}
 
 # Bounds as bench, figure, least, most and corners (* for all four)
 set bounds {
-    {budget zc1_ohm        ""   70   *}
-    {budget c1_loaded_q    ""   4    *}
-    {budget ctot_pf        0.7  0.9  *}
-    {budget rd_drop_v      0.09 0.19 tt}
-    {budget ie_q1_ma       2.5  3.0  tt}
-    {budget ie_q2_ma       3.0  ""   tt}
-    {sp     s21_db         17   ""   tt}
-    {sp     s21_db         15   ""   slow_hot}
-    {sp     mu_min         1.1  ""   tt}
-    {large  gain_drop_db   ""   0.5  tt}
-    {large  vce_peak_v     ""   1.5  {{fast_cold vdd=1.32}}}
-    {large  vce_trough_v   0.5  ""   slow_cold}
+    {budget zc1_ohm               ""   70   *}
+    {budget c1_loaded_q           ""   4    *}
+    {budget ctot_pf               0.7  0.9  *}
+    {budget rd_drop_v             0.09 0.19 tt}
+    {budget ie_q1_ma              2.5  3.0  tt}
+    {budget ie_q2_ma              3.0  ""   tt}
+    {sp     s21_db                17   ""   tt}
+    {sp     s21_db                15   ""   slow_hot}
+    {sp     s21_peak_ghz          4.8  5.8  *}
+    {sp     s21_2g45_rejection_db 10   ""   *}
+    {sp     mu_min                1.1  ""   tt}
+    {large  gain_drop_db          ""   0.5  tt}
+    {large  vce_peak_v            ""   1.5  {{fast_cold vdd=1.32}}}
+    {large  vce_trough_v          0.5  ""   slow_cold}
 }
 
 # Read the budget rows of the pending list
@@ -54,7 +58,7 @@ if {[catch {
                 lappend used [lindex $key 0]
             }
         }
-        set command [list signoff sim $config $bench --corner [join [lsort -unique $used] ,] --samples 0]
+        set command [list signoff sim $config $bench --corner [join [lsort -unique $used] ,] --samples 0 {*}$sim_options]
         puts "budget: running $command"
         flush stdout
         if {[catch {exec {*}$command 2>@1} text]} {

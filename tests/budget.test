@@ -13,6 +13,20 @@ proc near {expected actual} {
 }
 customMatch near near
 
+# Match a list of values, each within 1e-3 relative
+proc near2 {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach value $expected got $actual {
+        if {![string is double -strict $got] || abs($got - $value) > 1e-3 * abs($value)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near2 near2
+
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lnameas-budget-[pid]]
 file delete -force $scratch
 file mkdir $scratch
@@ -40,18 +54,19 @@ proc series_rc {frequency resistance capacitance} {
     list $resistance [expr {-1.0 / (2.0 * acos(-1.0) * $frequency * $capacitance)}]
 }
 
-# Write an AC table and a bias point in a folder of their own
-proc write_case {name q {ctot 0.8e-12} {sign 1} {op_rows 1}} {
+# Write a tank of known Q over a sweep in 10 MHz steps, and a bias point, in a folder of their own
+proc write_case {name q {f0 5.25e9} {start 1e9} {stop 12e9} {ctot 0.8e-12} {sign 1} {op_rows 1}} {
     global scratch
     set folder [file join $scratch $name]
     file mkdir $folder
-    set center 5.25e9
-    set omega [expr {2.0 * acos(-1.0) * $center}]
+    set omega [expr {2.0 * acos(-1.0) * $f0}]
     set resistance 60.0
     set inductance [expr {$resistance / ($omega * $q)}]
     set capacitance [expr {$q / ($omega * $resistance)}]
     set rows {}
-    foreach frequency {5.2e9 5.25e9 5.3e9} {
+    set points [expr {int(round(($stop - $start) / 10e6)) + 1}]
+    for {set index 0} {$index < $points} {incr index} {
+        set frequency [expr {$start + $index * 10e6}]
         lassign [parallel_rlc $frequency $resistance $inductance $capacitance] zr zi
         lassign [series_rc $frequency 1.5 $ctot] br bi
         lappend rows [list $frequency $zr $zi $br [expr {$sign * $bi}]]
@@ -73,17 +88,45 @@ proc budget_of {folder} {
 # Tank of known Q
 puts "testing the c1 impedance and loaded Q on parallel RLC tanks"
 
-# The central difference over +-50 MHz reads a tank's Q within 0.2 % at Q = 4.
-foreach q {0.5 2.0 4.0} {
-    set folder [write_case tank-$q $q]
-    test tank-q-$q "loaded Q of a 60 ohm tank of Q $q" -body {
+# The -3 dB points are interpolated between 10 MHz rows, which reads Q within 0.5 %.
+foreach {q f0} {1.0 5.25e9 2.0 5.25e9 4.0 5.25e9 8.0 5.25e9 20.0 3.2e9 4.0 7.7e9} {
+    set folder [write_case tank-$q-$f0 $q $f0]
+    test tank-q-$q-$f0 "loaded Q of a 60 ohm tank of Q $q at [expr {$f0 / 1e9}] GHz" -body {
         dict get [budget_of $folder] c1_loaded_q
     } -match near -result [list $q [expr {0.005 * $q}]]
 
-    test tank-z-$q "|Z| at resonance of a 60 ohm tank of Q $q" -body {
-        dict get [budget_of $folder] zc1_ohm
-    } -match near -result {60.0 1e-6}
+    test tank-peak-$q-$f0 "peak of a 60 ohm tank of Q $q at [expr {$f0 / 1e9}] GHz" -body {
+        set figures [budget_of $folder]
+        list [dict get $figures c1_peak_ghz] [format %.3f [dict get $figures zc1_peak_ohm]]
+    } -match near2 -result [list [expr {$f0 / 1e9}] 60.0]
 }
+
+test tank-z "|Z| at 5.25 GHz of a 60 ohm tank there" -body {
+    dict get [budget_of [write_case tank-z 2.0]] zc1_ohm
+} -match near -result {60.0 1e-6}
+
+test tank-z-off "|Z| at 5.25 GHz of a tank of Q 20 at 3.2 GHz" -body {
+    set omega [expr {2.0 * acos(-1.0) * 3.2e9}]
+    lassign [parallel_rlc 5.25e9 60.0 [expr {60.0 / ($omega * 20.0)}] [expr {20.0 / ($omega * 60.0)}]] re im
+    expr {abs([dict get [budget_of [write_case tank-z-off 20.0 3.2e9]] zc1_ohm] - hypot($re, $im)) < 1e-6}
+} -result 1
+
+test tank-budget "a tank of Q 20 at 3.2 GHz misses the budget of 4" -body {
+    set figures [budget_of [write_case tank-budget 20.0 3.2e9]]
+    lindex [lnameas::hold [dict create tt $figures] tt {{c1_loaded_q "" 4 *}}] 0 4
+} -result 0
+
+test tank-wide "a tank whose upper -3 dB point lies past 12 GHz is refused" -body {
+    budget_of [write_case tank-wide 0.5]
+} -returnCodes error -match glob -result "*within 3 dB of its 5.25 GHz peak above it*12 GHz*"
+
+test tank-low-edge "a tank whose lower -3 dB point lies under the sweep is refused" -body {
+    budget_of [write_case tank-low-edge 4.0 5.25e9 5.0e9 12e9]
+} -returnCodes error -match glob -result "*within 3 dB of its 5.25 GHz peak below it*5 GHz*"
+
+test tank-edge-peak "a peak on the sweep's last row is refused" -body {
+    budget_of [write_case tank-edge-peak 4.0 5.25e9 1e9 5.25e9]
+} -returnCodes error -match glob -result "*above it*"
 
 # Input capacitance
 puts "testing the base capacitance on a series RC"
@@ -93,7 +136,7 @@ test ctot "0.8 pF behind 1.5 ohm reads 0.8 pF" -body {
 } -match near -result {0.8 1e-9}
 
 test ctot-inductive "an inductive base is refused" -body {
-    budget_of [write_case inductive 1.0 0.8e-12 -1]
+    budget_of [write_case inductive 1.0 5.25e9 1e9 12e9 0.8e-12 -1]
 } -returnCodes error -match glob -result "*not capacitive*"
 
 # Bias point
@@ -105,11 +148,11 @@ test bias "currents in mA and voltages in V" -body {
 } -result {2.5000 3.0000 0.1400 0.8900 0.8700}
 
 test bias-two-rows "a bias table of two rows is refused" -body {
-    budget_of [write_case two-rows 1.0 0.8e-12 1 2]
+    budget_of [write_case two-rows 1.0 5.25e9 1e9 12e9 0.8e-12 1 2]
 } -returnCodes error -match glob -result "*holds 2 rows*"
 
-# Missing and garbled input
-puts "testing missing and garbled budget input"
+# Missing, short and garbled input
+puts "testing missing, short and garbled budget input"
 
 test missing-column "a table without z_b1 is refused" -body {
     set folder [write_case no-base 1.0]
@@ -117,12 +160,9 @@ test missing-column "a table without z_b1 is refused" -body {
     budget_of $folder
 } -returnCodes error -match glob -result "*no column z_b1*"
 
-test edge-row "a centre on the last row has no Q" -body {
-    set folder [write_case edge 1.0]
-    write_table [file join $folder budget.dat] {frequency z_c1 z_c1 z_b1 z_b1} \
-        {{5.2e9 60 0 1 -30} {5.25e9 60 0 1 -30}}
-    budget_of $folder
-} -returnCodes error -match glob -result "*row either side*"
+test no-center "a sweep without a 5.25 GHz row is refused" -body {
+    budget_of [write_case no-center 1.0 5.25e9 1.005e9 12.005e9]
+} -returnCodes error -match glob -result "*no row at 5.25 GHz*"
 
 test empty-file "an empty bias file is refused" -body {
     set folder [write_case empty 1.0]
@@ -130,12 +170,51 @@ test empty-file "an empty bias file is refused" -body {
     budget_of $folder
 } -returnCodes error -match glob -result "*is empty*"
 
+# Run the post script as signoff sim does
+proc run_budget {folder args} {
+    global root
+    set status [catch {exec [info nameofexecutable] [file join $root benches post budget.tcl] $folder \
+        -start 1e9 -stop 12e9 -points 1101 {*}$args 2>@1} output]
+    list $status $output
+}
+
+proc drop_row {folder where} {
+    set path [file join $folder budget.dat]
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set row [expr {$where eq "tail" ? [llength $lines] - 1 : [llength $lines] / 2}]
+    set channel [open $path w]
+    puts $channel [join [lreplace $lines $row $row] \n]
+    close $channel
+}
+
+test post-good "the post script prints the figures of a whole sweep" -body {
+    lassign [run_budget [write_case post-good 2.0]] status output
+    list $status [regexp -line {^c1_loaded_q = 2.00\d\d$} $output] [regexp -line {^c1_peak_ghz = 5.2500$} $output]
+} -result {0 1 1}
+
+foreach where {tail middle} {
+    test post-short-$where "the post script refuses a sweep with a row dropped from its $where" -body {
+        set folder [write_case post-$where 2.0]
+        drop_row $folder $where
+        lassign [run_budget $folder] status output
+        list $status [string match "*holds 1100 rows, the sweep has 1101*" $output] [regexp -line {^\S+ = } $output]
+    } -result {1 1 0}
+}
+
 test post-missing "the post script prints no figure without its files" -body {
     set folder [file join $scratch nothing]
     file mkdir $folder
-    set status [catch {exec [info nameofexecutable] [file join $root benches post budget.tcl] $folder} output]
+    lassign [run_budget $folder] status output
     list $status [regexp -line {^\S+ = } $output]
 } -result {1 0}
+
+test post-no-points "the post script needs the sweep" -body {
+    set status [catch {exec [info nameofexecutable] [file join $root benches post budget.tcl] \
+        [write_case post-no-points 2.0] 2>@1} output]
+    list $status [string match "*option -start is required*" $output]
+} -result {1 1}
 
 # Figures printed by signoff sim
 puts "testing the reading of signoff sim lines and the budget bounds"

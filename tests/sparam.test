@@ -94,12 +94,13 @@ puts "testing the S-parameter reduction on tests/cases/sp/sp.dat"
 
 # The case holds a 3 dB pad at 0.5 GHz, the active two-port above at 15 GHz, and in-band rows
 # whose worst S21 and S11 sit on the band edges. S21 at 5.2 and 5.3 GHz is 5 + 3j and 5 - 3j.
+# S21 is 1 at 2.45 GHz and peaks at 8 on 3.2 GHz, below the band.
 set table [lnameas::read_table [file join $root tests cases sp sp.dat]]
 set figures [lnameas::sp_figures $table]
 
 test table-shape "the case reads as a frequency scale and four complex columns" -body {
     list [dict get $table scale_name] [dict get $table rows] [dict get $table kinds]
-} -result {frequency 8 {S_1_1 complex S_2_1 complex S_1_2 complex S_2_2 complex}}
+} -result {frequency 10 {S_1_1 complex S_2_1 complex S_1_2 complex S_2_2 complex}}
 
 test reduce-s21-min "lowest in-band S21 on the 5.35 GHz band edge" -body {
     dict get $figures s21_min_db
@@ -124,6 +125,56 @@ test reduce-delta-max "highest |Delta| comes from the pad row" -body {
 test reduce-mu-min "lowest mu comes from the active row" -body {
     dict get $figures mu_min
 } -match near -result [list [expr {0.75 / (sqrt(0.13) + 0.4)}] 1e-9]
+
+test reduce-s21-peak "the gain peak lies at 3.2 GHz, off the band" -body {
+    dict get $figures s21_peak_ghz
+} -match near -result {3.2 1e-9}
+
+test reduce-rejection "in-band minimum over S21 at 2.45 GHz" -body {
+    dict get $figures s21_2g45_rejection_db
+} -match near -result [list [expr {20.0 * log10(4.5)}] 1e-9]
+
+# Noise parameters
+puts "testing the noise parameters on tests/cases/sp/spnoise.dat"
+
+# The case holds NF 2 dB, NFmin 1.5 dB, Gamma_opt 0.3 at 120 degrees and Rn 12.5 ohm.
+test noise-parameters "Gamma_opt in polar form, NFmin and Rn" -body {
+    set parameters [lnameas::noise_parameters [lnameas::read_table [file join $root tests cases sp spnoise.dat]]]
+    lmap name {gamma_opt_mag gamma_opt_deg nfmin_db rn_ohm} {format %.4f [dict get $parameters $name]}
+} -result {0.3000 120.0000 1.5000 12.5000}
+
+proc noise_case {gamma_re gamma_im {frequency 5.25e9} {nf 2.0} {nfmin 1.5} {rn 12.5}} {
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] lnameas-spnoise-[pid].dat]
+    set channel [open $path w]
+    puts $channel " frequency NF NF NFmin NFmin SOpt SOpt Rn Rn"
+    puts $channel " $frequency $nf 0 $nfmin 0 $gamma_re $gamma_im $rn 0"
+    close $channel
+    try {
+        lnameas::noise_parameters [lnameas::read_table $path]
+    } finally {
+        file delete $path
+    }
+}
+
+test noise-parameters-sign "a Gamma_opt below the real axis keeps its sign" -body {
+    format %.4f [dict get [noise_case 0.1 -0.1] gamma_opt_deg]
+} -result -45.0000
+
+test noise-parameters-outside "a Gamma_opt outside the unit circle is refused" -body {
+    noise_case 0.9 0.5
+} -returnCodes error -match glob -result "*outside the unit circle*"
+
+test noise-parameters-nfmin "an NFmin over NF is refused" -body {
+    noise_case 0.1 0.1 5.25e9 1.0 1.5
+} -returnCodes error -match glob -result "*does not lie between 0 and NF*"
+
+test noise-parameters-rn "a negative Rn is refused" -body {
+    noise_case 0.1 0.1 5.25e9 2.0 1.5 -3.0
+} -returnCodes error -match glob -result "*not positive*"
+
+test noise-parameters-frequency "noise parameters off 5.25 GHz are refused" -body {
+    noise_case 0.1 0.1 5.2e9
+} -returnCodes error -match glob -result "*one row at 5.25 GHz*"
 
 # Lookup and interpolation
 puts "testing interpolation and lookup"

@@ -140,4 +140,81 @@ test cubic-iip3 "both intercepts of the cubic" -body {
     lmap name {iip3_low_dbm iip3_high_dbm} {expr {abs([dict get $figures $name] - $expected) < 0.02}}
 } -result {1 1}
 
+
+# Two-level intercept of a cubic, and of a cubic bent by a fifth-order term
+puts "testing the two-level intercept on y = a1 x - a3 x^3 + a5 x^5"
+
+# For x = A (cos w1 t + cos w2 t) each fundamental is a1 A - (9/4) a3 A^3 + (25/4) a5 A^5
+# and each third-order product is (3/4) a3 A^3 - (25/8) a5 A^5, halved by the matched load.
+proc two_tone_table {amplitude a1 a3 a5 seed} {
+    global pi
+    set times [uneven_times 21.5e-9 2e-12 $seed]
+    set emf [lmap time $times {
+        expr {$amplitude * (cos(2.0 * $pi * 5.20e9 * $time) + cos(2.0 * $pi * 5.25e9 * $time + 1.1))}
+    }]
+    set output [lmap x $emf {expr {0.5 * ($a1 * $x - $a3 * $x ** 3 + $a5 * $x ** 5)}}]
+    dict create file synthetic rows [llength $times] scale_name time scale $times names {vout vemf} \
+        kinds {vout real vemf real} columns [dict create vout $output vemf $emf]
+}
+
+proc two_tone_expected {amplitude a1 a3 a5} {
+    set fundamental [expr {0.5 * ($a1 * $amplitude - 2.25 * $a3 * $amplitude ** 3 + 6.25 * $a5 * $amplitude ** 5)}]
+    set intermod [expr {0.5 * abs(0.75 * $a3 * $amplitude ** 3 - 3.125 * $a5 * $amplitude ** 5)}]
+    list [lnameas::output_dbm [list $fundamental 0.0]] [lnameas::output_dbm [list $intermod 0.0]]
+}
+
+proc two_level {a1 a3 a5} {
+    set levels {}
+    set pins {}
+    foreach amplitude {0.02 0.01002} seed {13 17} {
+        set pin [lnameas::available_dbm [list $amplitude 0.0]]
+        lappend levels [lnameas::tone_levels [two_tone_table $amplitude $a1 $a3 $a5 $seed] 1e-9 $pin]
+        lappend pins $pin
+    }
+    lnameas::two_level_figures {*}$levels {*}$pins
+}
+
+set strong_pin [lnameas::available_dbm {0.02 0.0}]
+set weak_pin [lnameas::available_dbm {0.01002 0.0}]
+
+test two-level-cubic "slopes and intercept of the cubic from -30 and -36 dBm" -body {
+    set figures [two_level 10.0 333.0 0.0]
+    lassign [two_tone_expected 0.02 10.0 333.0 0.0] strong_fundamental strong_intermod
+    lassign [two_tone_expected 0.01002 10.0 333.0 0.0] weak_fundamental weak_intermod
+    set step [expr {$strong_pin - $weak_pin}]
+    set expected [dict create \
+        iip3_dbm [expr {min([lnameas::intercept_dbm $strong_pin $strong_fundamental $strong_intermod], \
+            [lnameas::intercept_dbm $weak_pin $weak_fundamental $weak_intermod])}] \
+        fundamental_slope_low [expr {($strong_fundamental - $weak_fundamental) / $step}] \
+        intermod_slope_low [expr {($strong_intermod - $weak_intermod) / $step}]]
+    dict set expected fundamental_slope_high [dict get $expected fundamental_slope_low]
+    dict set expected intermod_slope_high [dict get $expected intermod_slope_low]
+    set errors {}
+    dict for {name value} $expected {
+        if {abs([dict get $figures $name] - $value) > 0.01} {
+            lappend errors "$name [dict get $figures $name] against $value"
+        }
+    }
+    set errors
+} -result {}
+
+test two-level-cubic-sharp "the slopes of the cubic are near 1 and 3 and a factor of 2 in a3 moves IIP3 by about 3 dB" -body {
+    set figures [two_level 10.0 333.0 0.0]
+    set doubled [two_level 10.0 666.0 0.0]
+    list [expr {abs([dict get $figures intermod_slope_low] - 3.0) < 0.05}] \
+        [expr {[dict get $figures iip3_dbm] - [dict get $doubled iip3_dbm] > 2.5}]
+} -result {1 1}
+
+test two-level-fifth "a fifth-order term that bends the product slope is refused" -body {
+    two_level 10.0 333.0 8e4
+} -returnCodes error -match glob -result "*third-order product rises 2.4* dB/dB, not 3"
+
+test two-level-fundamental "a fundamental slope off 1 is refused" -body {
+    lnameas::two_level_figures {-70 -10 -10 -70} {-88 -14 -14 -88} -30 -36
+} -returnCodes error -match glob -result "*the low tone rises 0.667 dB/dB, not 1"
+
+test two-level-order "the two levels must be given strong first" -body {
+    lnameas::two_level_figures {-88 -16 -16 -88} {-70 -10 -10 -70} -36 -30
+} -returnCodes error -match glob -result "*at least 1 dB over the weak one*"
+
 cleanupTests

@@ -96,6 +96,15 @@ foreach {name s21_values s11_values} {
     test band-s11-$name "highest in-band S11, $name" -body {
         dict get $figures s11_max_db
     } -match near -result [list [expr {20.0 * log10(0.3)}] 1e-9]
+
+    test band-peak-$name "gain peak, $name" -body {
+        dict get $figures s21_peak_ghz
+    } -match near -result [list [expr {[lindex $s21_values 0] > [lindex $s21_values 2] ? 5.15 : 5.35}] 1e-9]
+
+    # S21 at 2.45 GHz lies 1.95/4.65 of the way from 2 at 0.5 GHz to the 5.15 GHz value.
+    test band-rejection-$name "rejection at 2.45 GHz, $name" -body {
+        dict get $figures s21_2g45_rejection_db
+    } -match near -result [list [expr {20.0 * log10(4.0 / (2.0 + 1.95 / 4.65 * ([lindex $s21_values 0] - 2.0)))}] 1e-9]
 }
 
 # Collector swing
@@ -114,8 +123,7 @@ proc write_large {folder first_offset first_swing second_swing} {
         lappend rows [list $time [expr {5.0 * $emf}] $emf $first $second]
     }
     write_table [file join $folder large.dat] {time vout vemf vce_q1 vce_q2} $rows
-    write_table [file join $folder largesp.dat] {frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2} \
-        {{5.25e9 0.1 0 10 0 0.01 0 0.1 0}}
+    write_table [file join $folder large_ac.dat] {frequency vout vout vemf vemf} {{5.25e9 5 0 1 0}}
 }
 
 foreach {name first_offset first_swing second_swing expected trough} {
@@ -127,7 +135,7 @@ foreach {name first_offset first_swing second_swing expected trough} {
     file mkdir $folder
     write_large $folder $first_offset $first_swing $second_swing
     set figures [lnameas::large_figures [lnameas::read_table [file join $folder large.dat]] \
-        [lnameas::read_table [file join $folder largesp.dat]] 0.5e-9]
+        [lnameas::read_table [file join $folder large_ac.dat]] 0.5e-9 -22.0]
 
     test vce-$name "largest |vce|, $name" -body {
         dict get $figures vce_peak_v

@@ -4,9 +4,10 @@ lappend auto_path [file join [file dirname [file dirname [file dirname [file nor
 package require lnameas
 
 lnameas::post large {
-    set options [lnameas::arguments $argv {from {}}]
+    set options [lnameas::arguments $argv {from {} until {} step {} pin {}}]
     set folder [dict get $options folder]
-    set sp_table [lnameas::load $folder largesp.dat]
+    set ac_table [lnameas::load $folder large_ac.dat]
     set table [lnameas::load $folder large.dat]
-    lnameas::figures [lnameas::large_figures $table $sp_table [dict get $options from]]
+    lnameas::check_run $table [dict get $options until] [dict get $options step]
+    lnameas::figures [lnameas::large_figures $table $ac_table [dict get $options from] [dict get $options pin]]
 }

@@ -4,10 +4,13 @@ lappend auto_path [file join [file dirname [file dirname [file dirname [file nor
 package require lnameas
 
 lnameas::post supply {
-    set options [lnameas::arguments $argv {}]
+    set options [lnameas::arguments $argv {start {} stop {} points {}}]
     set folder [dict get $options folder]
-    set high [lnameas::load $folder supply_high.dat]
-    set low [lnameas::load $folder supply_low.dat]
-    set nominal [lnameas::load $folder supply_nominal.dat]
-    lnameas::figures [lnameas::supply_figures $high $low $nominal]
+    set tables {}
+    foreach name {high low nominal} {
+        set table [lnameas::load $folder supply_$name.dat]
+        lnameas::check_sweep $table [dict get $options start] [dict get $options stop] [dict get $options points]
+        lappend tables $table
+    }
+    lnameas::figures [lnameas::supply_figures {*}$tables]
 }
