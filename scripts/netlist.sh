@@ -25,3 +25,15 @@ for cell in $cells; do
         exit 1
     fi
 done
+
+# LVS schematic of the drawn core: the leaves and the core above them
+if [ -z "${*:-}" ]; then
+    echo "writing $out/lna_core.spice"
+    {
+        echo "* LNA core, leaves and core for LVS"
+        for cell in lna_stage1 lna_stage2 lna_bias; do
+            cat "$out/$cell.spice"
+        done
+        grep -v '^\*' spice/lna_core.spice
+    } > "$out/lna_core.spice"
+fi
