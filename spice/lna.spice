@@ -6,10 +6,10 @@
 .param l_b=0.95n l_e1=0.52n l_c1=4n l_e2=0.65n l_c2=4n
 
 .subckt lna rfin rfout iref1 iref2 vcc vss
-Xcore rfin lbp b1 e1 c1 e2 c2 vc2 rfout iref1 iref2 vcc vss lna_core
+Xcore rfin lbp b1 e1 vc1 c1 e2 c2 vc2 rfout iref1 iref2 vcc vss lna_core
 XLb lbp b1 lna_coil l={l_b}
 XLe1 e1 vss lna_coil l={l_e1}
-XLc1 vcc c1 lna_coil l={l_c1}
+XLc1 vc1 c1 lna_coil l={l_c1}
 XLe2 e2 vss lna_coil l={l_e2}
 XLc2 vc2 c2 lna_coil l={l_c2}
 .ends lna

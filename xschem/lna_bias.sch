@@ -8,7 +8,7 @@ T {LNA bias} -200 -840 0 0 0.6 0.6 {}
 T {10 units, 10x the stage 1 base feed
 so both base drops match at any beta} 560 -680 0 0 0.25 0.25 {}
 T {bias node bypass} 400 -620 0 0 0.25 0.25 {}
-T {Q1 replica, 3 emitters against 30 (1:10)} 160 360 0 0 0.25 0.25 {}
+T {Q1 replica, 6 emitters against 60 (1:10)} 160 360 0 0 0.25 0.25 {}
 T {12 units, 12x the stage 2 base feed} 1800 -660 0 0 0.25 0.25 {}
 T {bias node bypass} 1640 -620 0 0 0.25 0.25 {}
 T {Q2 replica, 2 emitters against 24 (1:12)} 1540 520 0 0 0.25 0.25 {}
@@ -44,15 +44,12 @@ N 120 160 180 160 {lab=iref1}
 N 120 -560 120 160 {lab=iref1}
 N 160 240 180 240 {lab=vss}
 N 160 240 160 300 {lab=vss}
-N 180 270 180 300 {lab=vss}
 N 160 300 180 300 {lab=vss}
 N 320 240 340 240 {lab=vss}
 N 320 240 320 300 {lab=vss}
-N 340 270 340 300 {lab=vss}
 N 320 300 340 300 {lab=vss}
 N 480 240 500 240 {lab=vss}
 N 480 240 480 300 {lab=vss}
-N 500 270 500 300 {lab=vss}
 N 480 300 500 300 {lab=vss}
 N 440 -560 440 -500 {lab=iref1}
 N 440 -440 440 -400 {lab=vss}
@@ -83,11 +80,9 @@ N 1520 320 1580 320 {lab=iref2}
 N 1520 -560 1520 320 {lab=iref2}
 N 1560 400 1580 400 {lab=vss}
 N 1560 400 1560 460 {lab=vss}
-N 1580 430 1580 460 {lab=vss}
 N 1560 460 1580 460 {lab=vss}
 N 1720 400 1740 400 {lab=vss}
 N 1720 400 1720 460 {lab=vss}
-N 1740 430 1740 460 {lab=vss}
 N 1720 460 1740 460 {lab=vss}
 N 1680 -560 1680 -500 {lab=iref2}
 N 1680 -440 1680 -400 {lab=vss}
@@ -171,3 +166,31 @@ C {lab_pin.sym} 1680 -400 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2600 -560 0 0 {name=l32 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2820 -420 0 0 {name=l33 sig_type=std_logic lab=snub}
 C {lab_pin.sym} 2600 -280 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 270 0 0 {name=le180 lab=re1}
+C {lab_pin.sym} 340 270 0 0 {name=le340 lab=re1}
+C {lab_pin.sym} 500 270 0 0 {name=le500 lab=re1}
+C {lab_pin.sym} 1580 430 0 0 {name=le1580 lab=re2}
+C {lab_pin.sym} 1740 430 0 0 {name=le1740 lab=re2}
+C {sg13g2_pr/npn13G2.sym} 760 240 0 1 {name=Qr1d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 740 210 0 0 {name=lq760c lab=iref1}
+C {lab_pin.sym} 780 240 0 1 {name=lq760b lab=rb1}
+C {lab_pin.sym} 740 270 0 0 {name=lq760e lab=re1}
+C {lab_pin.sym} 740 240 0 0 {name=lq760s lab=vss}
+C {sg13g2_pr/npn13G2.sym} 920 240 0 1 {name=Qr1e model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 900 210 0 0 {name=lq920c lab=iref1}
+C {lab_pin.sym} 940 240 0 1 {name=lq920b lab=rb1}
+C {lab_pin.sym} 900 270 0 0 {name=lq920e lab=re1}
+C {lab_pin.sym} 900 240 0 0 {name=lq920s lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1080 240 0 1 {name=Qr1f model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1060 210 0 0 {name=lq1080c lab=iref1}
+C {lab_pin.sym} 1100 240 0 1 {name=lq1080b lab=rb1}
+C {lab_pin.sym} 1060 270 0 0 {name=lq1080e lab=re1}
+C {lab_pin.sym} 1060 240 0 0 {name=lq1080s lab=vss}
+T {coil DC drop under Q1 (Le1, 1.7 ohm) x 10} 1160 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 1200 240 0 0 {name=Re1 w=2e-6 l=5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 210 0 0 {name=lre1p lab=re1}
+C {lab_pin.sym} 1200 270 0 0 {name=lre1m lab=vss}
+T {coil DC drop under Q2 (Le2, 1.7 ohm) x 12} 1960 460 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 2000 400 0 0 {name=Re2 w=2e-6 l=6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 370 0 0 {name=lre2p lab=re2}
+C {lab_pin.sym} 2000 430 0 0 {name=lre2m lab=vss}

@@ -5,13 +5,12 @@ V {}
 S {}
 E {}
 T {Stage 1 input transistor} 40 -400 0 0 0.5 0.5 {}
-T {DC block, ~2.4 pF
-13 ohm at 5.25 GHz} 100 -300 0 0 0.25 0.25 {}
-T {raises Ctot to ~0.8 pF
-keeps junction swing small at -22 dBm
-also pulls Gamma_opt toward 50 ohm} 400 100 0 0 0.25 0.25 {}
-T {30 emitters, ~2.4 mA
-sized by Gamma_opt sweep (make gopt)} 660 110 0 0 0.25 0.25 {}
+T {DC block, ~2.5 pF
+12 ohm at 5.25 GHz} 100 -300 0 0 0.25 0.25 {}
+T {trims the input match
+without moving Gamma_opt far from 50 ohm} 400 100 0 0 0.25 0.25 {}
+T {60 emitters, ~2.6 mA
+Ropt near 50 ohm (make gopt)} 660 110 0 0 0.25 0.25 {}
 T {holds c1 low
 |Z(c1)| <= 70 ohm, loaded Q <= 4} 800 -140 0 0 0.25 0.25 {}
 T {base ballast} 290 50 0 0 0.25 0.25 {}
@@ -59,14 +58,14 @@ C {iopin.sym} 700 -220 0 0 {name=p7 lab=vcc}
 C {iopin.sym} 100 320 2 0 {name=p8 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 180 -200 3 0 {name=C1
 model=cap_cmim
-w=40e-6
-l=40e-6
+w=41e-6
+l=41e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 480 30 0 0 {name=Cex
 model=cap_cmim
-w=19e-6
-l=19e-6
+w=8e-6
+l=8e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q1a
@@ -111,3 +110,51 @@ spiceprefix=X
 b=0
 m=1}
 C {lab_pin.sym} 260 120 0 0 {name=l6 lab=feed1}
+T {damps Lc1 below the band
+(-R from Cmu with an inductive load),
+~12 ohm, 2.6 mA drops 31 mV} 1340 -280 0 0 0.25 0.25 {}
+T {bypass, ~5.4 pF
+shorts Rc1 in band} 1340 -90 0 0 0.25 0.25 {}
+N 1300 -170 1460 -170 {lab=vc1}
+C {iopin.sym} 1460 -170 0 0 {name=p9 lab=vc1}
+C {sg13g2_pr/rsil.sym} 1300 -200 0 0 {name=Rc1
+w=2e-6
+l=3.4e-6
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1300 -230 0 0 {name=l20 lab=vcc}
+C {sg13g2_pr/cap_cmim.sym} 1300 -60 0 0 {name=Cc1
+model=cap_cmim
+w=60e-6
+l=60e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1300 -90 0 0 {name=l21 lab=vc1}
+C {lab_pin.sym} 1300 -30 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 600 0 0 {name=Q1d
+model=npn13G2
+spiceprefix=X
+Nx=10}
+C {lab_pin.sym} 620 570 0 1 {name=l23 lab=c1}
+C {lab_pin.sym} 580 600 0 0 {name=l24 lab=b1}
+C {lab_pin.sym} 620 630 0 1 {name=l25 lab=e1}
+C {lab_pin.sym} 620 600 0 1 {name=l26 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 800 600 0 0 {name=Q1e
+model=npn13G2
+spiceprefix=X
+Nx=10}
+C {lab_pin.sym} 820 570 0 1 {name=l27 lab=c1}
+C {lab_pin.sym} 780 600 0 0 {name=l28 lab=b1}
+C {lab_pin.sym} 820 630 0 1 {name=l29 lab=e1}
+C {lab_pin.sym} 820 600 0 1 {name=l30 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1000 600 0 0 {name=Q1f
+model=npn13G2
+spiceprefix=X
+Nx=10}
+C {lab_pin.sym} 1020 570 0 1 {name=l31 lab=c1}
+C {lab_pin.sym} 980 600 0 0 {name=l32 lab=b1}
+C {lab_pin.sym} 1020 630 0 1 {name=l33 lab=e1}
+C {lab_pin.sym} 1020 600 0 1 {name=l34 lab=vss}

@@ -92,3 +92,8 @@ C {lab_pin.sym} 760 -150 0 1 {name=l7 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 -80 3 0 {name=C3 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1200 -50 0 0 {name=C4 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 0 0 1 {name=l8 lab=vss}
+T {lossy below the band
+for mu > 1.1, ~1 kohm} 1490 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1450 -50 0 0 {name=Rout w=0.5u l=1.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1450 -80 0 0 {name=l15 lab=rfout}
+C {lab_pin.sym} 1450 -20 0 0 {name=l16 lab=vss}
