@@ -1,9 +1,9 @@
 # LNA build and checks
 
 BENCHES := sp noise large supply power iip3 budget
-CONFIGS := signoff/lna.toml
+CONFIGS := signoff/lna_core.toml signoff/lna.toml
 
-.PHONY: all netlist layout results gopt budget test check clean
+.PHONY: all netlist layout results gopt budget crossings test check clean
 
 all: results
 
@@ -22,7 +22,7 @@ layout:
 	$$PYTHON_EXE scripts/add_extblock.py build/gds/lna_core_magic.gds build/gds/lna_core.gds
 
 # Run every bench at tt
-results: netlist
+results: netlist layout
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  signoff sim signoff/lna.toml $$bench --corner tt || exit 1; \
@@ -33,15 +33,20 @@ gopt:
 	tclsh scripts/gopt.tcl
 
 # Hold the plan's budgets at every corner
-budget: netlist
+budget: netlist layout
 	tclsh scripts/budget.tcl
+
+# Run the short benches once at the crossing corners, outside CI
+crossings: netlist layout
+	signoff sim crossings/lna.toml sp noise large supply power --samples 0 \
+	  --corner fast_hot_low,fast_cold_low,slow_fast_passives,fast_slow_passives
 
 # Run the measurement tests
 test:
 	tclsh tests/all.tcl
 
 # Run the tests and the sign-off
-check: netlist test budget
+check: netlist layout test rules budget
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -49,7 +54,7 @@ check: netlist test budget
 
 # Check latch-up and wide-metal spacing on the drawn core
 .PHONY: rules
-rules:
+rules: layout
 	tclsh scripts/layout_rules.tcl build/gds/lna_core.gds lna_core
 
 clean:

@@ -14,19 +14,19 @@ set size {
     rload1  {w 1 l 100}
     rd      {w 2 l 16}
     rsnub   {w 4 l 5}
-    rc1     {w 2 l 3.4}
+    rc1     {w 2 l 5.9}
     re1     {w 2 l 5}
     re2     {w 2 l 6}
-    rout    {w 0.5 l 1.9}
-    c1      41
-    cex     8
-    cc1     60
+    rout    {w 1 l 2.5}
+    c1      46
+    cex     8.2
+    cc1     45
     cb1     20
     c2      36
-    cex2    14
+    cex2    13.1
     cb2     20
     c3      22
-    c4      8
+    c4      7.5
     cd      60
     cdec    70
     csnub   {count 4 w 50}
@@ -92,6 +92,39 @@ proc tag {name layer x1 y1 x2 y2} {
     label $name center $layer
 }
 
+# Contacted substrate ring, 0.5 um of contacts on the centre line x1 y1 x2 y2.
+# Contacts and Metal1 stop 0.3 um short of every wire box in cross, so that
+# those wires can pass over the bare p+ Activ on Metal1.
+proc sub_ring {x1 y1 x2 y2 cross} {
+    set half 0.25
+    foreach {ax1 ay1 ax2 ay2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2 \
+            $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        set side [list [expr {$ax1 - $half}] [expr {$ay1 - $half}] \
+            [expr {$ax2 + $half}] [expr {$ay2 + $half}]]
+        lassign $side sx1 sy1 sx2 sy2
+        rect psd [expr {$sx1 - 0.07}] [expr {$sy1 - 0.07}] [expr {$sx2 + 0.07}] [expr {$sy2 + 0.07}]
+
+        # Split the contacts around the crossing wires
+        set axis [expr {$ay1 == $ay2 ? 0 : 1}]
+        set start [lindex $side $axis]
+        set pieces {}
+        foreach wire [lsort -real -index $axis $cross] {
+            lassign $wire wx1 wy1 wx2 wy2
+            if {$wx1 >= $sx2 || $wx2 <= $sx1 || $wy1 >= $sy2 || $wy2 <= $sy1} continue
+            lappend pieces $start [expr {[lindex $wire $axis] - 0.3}]
+            set start [expr {[lindex $wire $axis+2] + 0.3}]
+        }
+        lappend pieces $start [lindex $side $axis+2]
+        foreach {from to} $pieces {
+            if {$to - $from < 1} continue
+            lset side $axis $from
+            lset side $axis+2 $to
+            box values {*}$side
+            sg13g2::subconn_draw
+        }
+    }
+}
+
 # Resistor row in one orientation, joined in series end to end.  Ends are
 # widened on Metal1 to meet M1.d.  Returns the x of each segment.
 proc resistor_row {prefix x0 pitch count y} {
@@ -123,10 +156,10 @@ proc rppd_end {x y side} {
 proc npn_bar_end {nx} { return [expr {17.575 - 1.85 * (10 - $nx)}] }
 proc npn_right {nx} { return [expr {20 - 1.85 * (10 - $nx)}] }
 
-# One stage: substrate tie, mirror chain under the replicas, replicas, RF
-# transistors, ballast and feed, Cex above the first RF transistor and the
-# bias bypass cap above the replicas.  Returns the points that the core
-# wiring needs.
+# One stage: substrate tie and ring, mirror chain under the replicas,
+# replicas, RF transistors, ballast and feed, Cex above the first RF
+# transistor and the bias bypass cap above the replicas.  Returns the points
+# that the core wiring needs.
 proc draw_stage {id x0 nq nx nrep nchain cex cb base_pin} {
     global row_y row2_y row3_y
     set chain_y 14
@@ -279,6 +312,22 @@ proc draw_stage {id x0 nq nx nrep nchain cex cb base_pin} {
     set c_stack [list [expr {$bar_end + 4}] [expr {$row_y + 3}] [expr {$bar_end + 10}] [expr {$row_y + 9}]]
     lassign $c_stack x1 y1 x2 y2
     stack [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}] 1 7
+
+    # Substrate ring around the replicas and RF transistors.  Its left side
+    # runs through the tie, which holds the vss label, and its bottom side
+    # between the chain resistor heads and the base buses.  The right side
+    # sits 3.15 um past the bar end to keep pSD.b to the last transistor.
+    set ring_y1 20.2
+    sub_ring [expr {$x0 - 2.5}] $ring_y1 [expr {$bar_end + 3.15}] [expr {$row_y + 7.75}] [list \
+        [list [expr {$x_first - 0.4}] $top1 [expr {$x_first + 0.4}] $iref_y2] \
+        [list [expr {$x_last - 0.4}] $top1 [expr {$x_last + 0.4}] [expr {$row_y - 4.5}]] \
+        [list [expr {$x_rb - 0.48}] $rb_top [expr {$x_rb + 0.48}] [expr {$row_y - 6}]] \
+        [list $b_x1 11 $b_x2 [expr {$row_y - 6}]] \
+        [list $q_left $c_y1 [expr {$bar_end + 10}] $c_y2]]
+
+    # Strap the ring to the vss end of the replica emitter resistor
+    set re_half [expr {$re_w / 2.0 - 0.02}]
+    rect m1 [expr {$re_x - $re_half}] $ring_y1 [expr {$re_x + $re_half}] [expr {$re_y - $re_l / 2.0 - 0.095}]
 
     return [dict create xq $xq bar_end $bar_end e_pin $e_pin b_pin $b_pin \
         b_stack [list $b_x1 11 $b_x2 19] c_stack $c_stack \

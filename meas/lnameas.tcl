@@ -778,13 +778,14 @@ proc lnameas::power_figures {table from} {
 # Plan budgets
 
 # Frequency at which a magnitude falls through level between rows, walking from
-# the peak row in direction -1 or +1
+# the peak row in direction -1 or +1. The walk gives "end" at the sweep's end,
+# and "rise" where the magnitude turns up again before it falls that far.
 proc lnameas::crossing {frequency magnitudes peak direction level} {
     set row $peak
     while {1} {
         set next [expr {$row + $direction}]
         if {$next < 0 || $next >= [llength $magnitudes]} {
-            return ""
+            return end
         }
         set here [lindex $magnitudes $row]
         set there [lindex $magnitudes $next]
@@ -793,25 +794,61 @@ proc lnameas::crossing {frequency magnitudes peak direction level} {
             set low [lindex $frequency $row]
             return [expr {$low + $weight * ([lindex $frequency $next] - $low)}]
         }
+        if {$there > $here} {
+            return rise
+        }
         set row $next
     }
 }
 
-# Loaded Q of a node from the -3 dB width of its impedance peak. The centre is
-# the geometric mean of the two points, which a parallel RLC tank reads exactly.
+# Local maximum of a magnitude nearest a frequency
+proc lnameas::nearest_peak {frequency magnitudes target} {
+    set last [expr {[llength $magnitudes] - 1}]
+    set best -1
+    for {set row 0} {$row <= $last} {incr row} {
+        set here [lindex $magnitudes $row]
+        if {($row > 0 && [lindex $magnitudes $row-1] > $here) || ($row < $last && [lindex $magnitudes $row+1] > $here)} {
+            continue
+        }
+        if {$best < 0 || abs([lindex $frequency $row] - $target) < abs([lindex $frequency $best] - $target)} {
+            set best $row
+        }
+    }
+    return $best
+}
+
+# Loaded Q of a node from the -3 dB width of its impedance peak nearest the
+# band centre. The centre is the geometric mean of the two points, which a
+# parallel RLC tank reads exactly.
+#
+# Lc1's own self-resonance lifts |Z(c1)| again above the band, so a damped
+# tank can turn up before its upper skirt falls 3 dB. That side is then taken
+# as the mirror of the other, f0^2 / f, as a tank would show it. The node is
+# broader than that, so the figure can only read high. A side that runs to the
+# sweep's end is refused.
 proc lnameas::peak_q {frequency impedance} {
+    variable center
     set magnitudes [lmap value $impedance {cabs $value}]
-    set top [highest $magnitudes]
-    set peak [lsearch -exact $magnitudes $top]
+    set peak [nearest_peak $frequency $magnitudes $center]
+    set top [lindex $magnitudes $peak]
     set level [expr {$top / sqrt(2.0)}]
     set peak_frequency [lindex $frequency $peak]
     set below [crossing $frequency $magnitudes $peak -1 $level]
     set above [crossing $frequency $magnitudes $peak 1 $level]
     foreach edge [list $below $above] side {below above} end [list [lindex $frequency 0] [lindex $frequency end]] {
-        if {$edge eq ""} {
+        if {$edge eq "end"} {
             fail [format "the impedance stays within 3 dB of its %.4g GHz peak %s it, up to the sweep's end at %.4g GHz" \
                 [expr {$peak_frequency / 1e9}] $side [expr {$end / 1e9}]]
         }
+    }
+    if {$below eq "rise" && $above eq "rise"} {
+        fail [format "the impedance turns up on both sides of its %.4g GHz peak before it falls 3 dB" \
+            [expr {$peak_frequency / 1e9}]]
+    }
+    if {$below eq "rise"} {
+        set below [expr {$peak_frequency ** 2 / $above}]
+    } elseif {$above eq "rise"} {
+        set above [expr {$peak_frequency ** 2 / $below}]
     }
     dict create q [expr {sqrt($below * $above) / ($above - $below)}] \
         frequency $peak_frequency magnitude $top

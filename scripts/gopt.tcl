@@ -6,7 +6,7 @@ set build [file join $root build gopt]
 
 # Each point is a count of Nx=10 instances and the side of a square cap_cmim
 # from base to emitter (0 for none). The last point is Q1 as built, with Cex.
-set points {{1 0} {2 0} {3 0} {4 0} {5 0} {6 0} {3 19}}
+set points {{1 0} {2 0} {3 0} {4 0} {5 0} {6 0} {6 8.2}}
 set corners {
     tt       {hbt_typ cap_typ 27 1.0}
     slow_hot {hbt_wcs cap_wcs 85 0.9}

@@ -120,6 +120,56 @@ test tank-wide "a tank whose upper -3 dB point lies past 12 GHz is refused" -bod
     budget_of [write_case tank-wide 0.5]
 } -returnCodes error -match glob -result "*within 3 dB of its 5.25 GHz peak above it*12 GHz*"
 
+# Write a tank whose impedance is scaled by a real factor, the command prefix
+# shape called with the frequency, to stand for what lifts |Z(c1)| outside the band
+proc write_shaped_case {name q shape} {
+    global scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set omega [expr {2.0 * acos(-1.0) * 5.25e9}]
+    set rows {}
+    for {set index 0} {$index <= 1100} {incr index} {
+        set frequency [expr {1e9 + $index * 10e6}]
+        lassign [parallel_rlc $frequency 60.0 [expr {60.0 / ($omega * $q)}] [expr {$q / ($omega * 60.0)}]] zr zi
+        set factor [{*}$shape $frequency]
+        lassign [series_rc $frequency 1.5 0.8e-12] br bi
+        lappend rows [list $frequency [expr {$factor * $zr}] [expr {$factor * $zi}] $br $bi]
+    }
+    write_table [file join $folder budget.dat] {frequency z_c1 z_c1 z_b1 z_b1} $rows
+    write_table [file join $folder budget_op.dat] {vsup ie_q1 ie_q2 rd_drop iref1_pin iref2_pin} \
+        {{1.2 2.5e-3 3.0e-3 0.14 0.89 0.87}}
+    return $folder
+}
+
+# Rise linearly from 1 outside low to high, in hertz
+proc rise_outside {low high frequency} {
+    expr {1.0 + max(0.0, $low - $frequency) / 1e9 + max(0.0, $frequency - $high) / 1e9}
+}
+
+# Add a narrow bump of the given height at centre
+proc bump {centre height frequency} {
+    expr {1.0 + $height * exp(-1.0 * (($frequency - $centre) / 0.3e9) ** 2)}
+}
+
+test tank-masked "a Q 1.5 tank whose upper skirt turns up above 6.5 GHz reads its Q from below" -body {
+    set figures [budget_of [write_shaped_case tank-masked 1.5 {rise_outside 0 6.5e9}]]
+    list [format %.2f [dict get $figures c1_peak_ghz]] [format %.2f [dict get $figures c1_loaded_q]]
+} -result {5.25 1.50}
+
+test tank-masked-upper "a Q 1.5 tank whose lower skirt turns up under 4.5 GHz reads its Q from above" -body {
+    set figures [budget_of [write_shaped_case tank-masked-upper 1.5 {rise_outside 4.5e9 20e9}]]
+    list [format %.2f [dict get $figures c1_peak_ghz]] [format %.2f [dict get $figures c1_loaded_q]]
+} -result {5.25 1.50}
+
+test tank-masked-nearest "the peak nearest 5.25 GHz is judged, not a higher one at 10.5 GHz" -body {
+    set figures [budget_of [write_shaped_case tank-masked-nearest 4.0 {bump 10.5e9 30.0}]]
+    list [format %.2f [dict get $figures c1_peak_ghz]] [format %.2f [dict get $figures c1_loaded_q]]
+} -result {5.25 4.00}
+
+test tank-masked-both "a peak that turns up on both sides before it falls 3 dB is refused" -body {
+    budget_of [write_shaped_case tank-masked-both 0.3 {rise_outside 4.5e9 6.5e9}]
+} -returnCodes error -match glob -result "*turns up on both sides*"
+
 test tank-low-edge "a tank whose lower -3 dB point lies under the sweep is refused" -body {
     budget_of [write_case tank-low-edge 4.0 5.25e9 5.0e9 12e9]
 } -returnCodes error -match glob -result "*within 3 dB of its 5.25 GHz peak below it*5 GHz*"

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Stage 1 input transistor} 40 -400 0 0 0.5 0.5 {}
-T {DC block, ~2.5 pF
-12 ohm at 5.25 GHz} 100 -300 0 0 0.25 0.25 {}
+T {DC block, ~3.2 pF
+10 ohm at 5.25 GHz} 100 -300 0 0 0.25 0.25 {}
 T {trims the input match
 without moving Gamma_opt far from 50 ohm} 400 100 0 0 0.25 0.25 {}
 T {60 emitters, ~2.6 mA
@@ -58,14 +58,14 @@ C {iopin.sym} 700 -220 0 0 {name=p7 lab=vcc}
 C {iopin.sym} 100 320 2 0 {name=p8 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 180 -200 3 0 {name=C1
 model=cap_cmim
-w=41e-6
-l=41e-6
+w=46e-6
+l=46e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 480 30 0 0 {name=Cex
 model=cap_cmim
-w=8e-6
-l=8e-6
+w=8.2e-6
+l=8.2e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q1a
@@ -112,14 +112,14 @@ m=1}
 C {lab_pin.sym} 260 120 0 0 {name=l6 lab=feed1}
 T {damps Lc1 below the band
 (-R from Cmu with an inductive load),
-~12 ohm, 2.6 mA drops 31 mV} 1340 -280 0 0 0.25 0.25 {}
-T {bypass, ~5.4 pF
+~25 ohm with its heads, 2.6 mA drops 65 mV} 1340 -280 0 0 0.25 0.25 {}
+T {bypass, ~3 pF
 shorts Rc1 in band} 1340 -90 0 0 0.25 0.25 {}
 N 1300 -170 1460 -170 {lab=vc1}
 C {iopin.sym} 1460 -170 0 0 {name=p9 lab=vc1}
 C {sg13g2_pr/rsil.sym} 1300 -200 0 0 {name=Rc1
 w=2e-6
-l=3.4e-6
+l=5.9e-6
 model=rsil
 body=vss
 spiceprefix=X
@@ -128,8 +128,8 @@ m=1}
 C {lab_pin.sym} 1300 -230 0 0 {name=l20 lab=vcc}
 C {sg13g2_pr/cap_cmim.sym} 1300 -60 0 0 {name=Cc1
 model=cap_cmim
-w=60e-6
-l=60e-6
+w=45e-6
+l=45e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1300 -90 0 0 {name=l21 lab=vc1}

@@ -11,7 +11,7 @@ T {~5 kohm feed,
 1/12 of replica feed} -180 190 0 0 0.25 0.25 {}
 T {sets stage 2 input impedance,
 part of c1 load} 400 180 0 0 0.25 0.25 {}
-T {24 emitters, ~2.7 mA,
+T {24 emitters, ~3.05 mA,
 1:12 to replica} 525 60 0 0 0.25 0.25 {}
 T {0.1 to 0.2 V bypassed drop,
 keeps c2 peak under breakdown
@@ -74,7 +74,7 @@ C {iopin.sym} -40 280 0 1 {name=p7 lab=iref2}
 C {iopin.sym} 660 -380 0 1 {name=p8 lab=vcc}
 C {iopin.sym} 440 440 0 1 {name=p9 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -60 0 3 0 {name=C2 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 380 90 0 0 {name=Cex2 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 90 0 0 {name=Cex2 model=cap_cmim w=13.1u l=13.1u m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 480 0 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/npn13G2.sym} 680 0 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/npn13G2.sym} 880 0 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=8}
@@ -90,10 +90,10 @@ C {sg13g2_pr/rsil.sym} 760 -330 0 0 {name=Rd w=2u l=16u model=rsil body=vss spic
 C {sg13g2_pr/cap_cmim.sym} 760 -200 0 0 {name=Cd model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 760 -150 0 1 {name=l7 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1050 -80 3 0 {name=C3 model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1200 -50 0 0 {name=C4 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -50 0 0 {name=C4 model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 0 0 1 {name=l8 lab=vss}
 T {lossy below the band
-for mu > 1.1, ~1 kohm} 1490 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1450 -50 0 0 {name=Rout w=0.5u l=1.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+for mu near 0.5 GHz, ~0.72 kohm} 1490 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1450 -50 0 0 {name=Rout w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 -80 0 0 {name=l15 lab=rfout}
 C {lab_pin.sym} 1450 -20 0 0 {name=l16 lab=vss}
