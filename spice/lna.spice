@@ -3,7 +3,7 @@
 .include lna_coil.spice
 
 * Coil values, Q = 10 at 5.25 GHz and self-resonance at 16 GHz
-.param l_b=0.95n l_e1=0.52n l_c1=4n l_e2=0.65n l_c2=4n
+.param l_b=1.88n l_e1=0.65n l_c1=1.5n l_e2=0.63n l_c2=1.8n
 
 .subckt lna rfin rfout iref1 iref2 vcc vss
 Xcore rfin lbp b1 e1 vc1 c1 e2 c2 vc2 rfout iref1 iref2 vcc vss lna_core
