@@ -3,7 +3,7 @@
 BENCHES := sp noise large supply power iip3 budget
 CONFIGS := signoff/lna_core.toml signoff/lna.toml
 
-.PHONY: all netlist layout results gopt budget crossings test check clean
+.PHONY: all netlist layout layout-png results gopt budget crossings test check clean
 
 all: results
 
@@ -17,9 +17,17 @@ layout:
 	for nx in 1 8 10; do \
 	  NX=$$nx OUT=build/gds/npn13G2_nx$$nx.gds $$PYTHON_EXE scripts/make_npn.py || exit 1; \
 	done
+	rm -f build/gds/lna_core_magic.gds build/gds/lna_core.gds
 	NPN_DIR=build/gds LAYOUT_OUT=build/gds/lna_core_magic.gds magic -dnull -noconsole \
-	  -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl </dev/null
+	  -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl \
+	  </dev/null >build/gds/magic.log 2>&1
+	@test -s build/gds/lna_core_magic.gds || { tail -20 build/gds/magic.log; echo "magic wrote no layout"; exit 1; }
+	@grep -i "^error" build/gds/magic.log && { echo "magic reported errors, see build/gds/magic.log"; exit 1; } || true
 	$$PYTHON_EXE scripts/add_extblock.py build/gds/lna_core_magic.gds build/gds/lna_core.gds
+
+# Draw the layout picture of the datasheet
+layout-png: layout
+	$$PYTHON_EXE scripts/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png 900
 
 # Run every bench at tt
 results: netlist layout

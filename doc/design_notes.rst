@@ -1,38 +1,33 @@
 Design notes
 ============
 
+Every figure in these notes names the run that made it and says whether it
+comes from the schematic or from the extracted core with its lumped coils.
+Runs on copies of a netlist are marked as such.
+
 Sizing Q1 by its noise parameters
 ---------------------------------
 
 Q1 is built from k instances of npn13G2 with Nx=10 each, wired in parallel on
 one collector, base and emitter with the substrate grounded. Its emitter count
-was first chosen so that the optimum source impedance at 5.25 GHz lies near 50 Ω
-with a low NFmin and Rn. The last point of each corner is Q1 as built, 30
-emitters with Cex (a 19 µm square cap_cmim) from base to emitter. The table below was made on 2026-12-23 by this command, in
-0.9 s of run time::
+is chosen so that the optimum source impedance at 5.25 GHz lies near 50 Ω.
+The last point of each corner is Q1 as built, 60 emitters with Cex (an
+8.2 µm square cap_cmim) from base to emitter. The table below was made on
+2026-12-24 by ``make gopt`` in 1.2 s of run time.
 
-    make gopt
-
-The target runs ``tclsh scripts/gopt.tcl``. The script simulates
+The target runs ``tclsh scripts/gopt.tcl``, which simulates
 ``benches/gopt.sp`` once for every point in its own folder under
-``build/gopt/run`` and writes the table to ``build/gopt/gopt.rst``. If you want to
-repeat one point by hand, run ``ngspice -b`` on the deck from that point's
-folder, because the folder holds the generated corner include and the
-``.spiceinit``.
+``build/gopt/run`` and writes the table to ``build/gopt/gopt.rst``. Every
+point is biased at a total collector current of 2.5 mA. VCE is 1.0 V at tt
+(``hbt_typ``, 27 °C) and 0.9 V at slow_hot (``hbt_wcs``, 85 °C). The bench is
+a characterisation of the device alone with ideal bias tees, so the figures
+describe Q1 and not the amplifier.
 
-Every point is biased at a total collector current of 2.5 mA. VCE is 1.0 V at
-tt (``hbt_typ``, 27 °C) and 0.9 V at slow_hot (``hbt_wcs``, 85 °C). The base
-voltage is found by a DC sweep, and the script fails if the collector current
-that results is more than 0.1 % from 2.5 mA. The bench is a characterisation of
-the device alone at schematic level, with ideal DC sources and ideal bias tees,
-so the figures describe Q1 and not the amplifier.
-
-NF and NFmin are the ``sp`` noise figures of ngspice 45 in dB. Note that they are
-referred to a source at the simulation temperature (300.15 K at tt and
-358.15 K at slow_hot) rather than 290 K, and Rn is normalised to 4kT at that
-same temperature. A figure F is referred to 290 K as 1 + (F − 1)·T/290, which
-raises NFmin by about 0.01 dB at tt and 0.1 dB at slow_hot. Ropt and Xopt are
-taken from Zopt = 50 Ω·(1 + Γopt)/(1 − Γopt).
+NF and NFmin are the ``sp`` noise figures of ngspice 45 in dB, referred to a
+source at the simulation temperature (300.15 K at tt and 358.15 K at
+slow_hot) rather than 290 K. A figure F is referred to 290 K as
+1 + (F − 1)·T/290, which raises NFmin by about 0.01 dB at tt and 0.1 dB at
+slow_hot. Ropt and Xopt come from Zopt = 50 Ω·(1 + Γopt)/(1 − Γopt).
 
 ========  ========  ========  =======  ==========  ==========  =============  =====================  ==========  ========  =================
 Corner    Emitters  Cex side  IC (mA)  Ropt (ohm)  Xopt (ohm)  Gamma_opt mag  Gamma_opt angle (deg)  NFmin (dB)  Rn (ohm)  NF at 50 ohm (dB)
@@ -43,81 +38,164 @@ tt        30        none      2.4996   145.3       167.7       0.749          19
 tt        40        none      2.4997   100.2       139.6       0.724          27.3                   0.294       10.04     0.863
 tt        50        none      2.4999   73.7        118.4       0.705          34.9                   0.298       9.13      0.821
 tt        60        none      2.5000   56.8        102.3       0.693          42.4                   0.305       8.52      0.804
-tt        30        19 um     2.4996   6.9         45.8        0.862          94.5                   0.320       11.54     1.769
+tt        60        8.2 um    2.5000   30.9        80.4        0.725          58.6                   0.305       8.52      0.898
 slow_hot  10        none      2.5000   353.9       166.0       0.793          6.3                    0.570       28.47     2.006
 slow_hot  20        none      2.4998   203.2       156.5       0.736          13.9                   0.475       17.76     1.382
 slow_hot  30        none      2.4998   131.7       135.5       0.698          22.2                   0.450       14.10     1.163
 slow_hot  40        none      2.4998   92.2        116.0       0.673          30.8                   0.445       12.26     1.065
 slow_hot  50        none      2.4998   68.4        100.0       0.656          39.4                   0.448       11.15     1.023
 slow_hot  60        none      2.4998   52.9        87.4        0.647          47.8                   0.454       10.40     1.013
-slow_hot  30        19 um     2.4998   6.8         41.3        0.851          100.2                  0.475       14.10     2.278
+slow_hot  60        8.2 um    2.4998   29.6        70.4        0.690          64.7                   0.455       10.40     1.146
 ========  ========  ========  =======  ==========  ==========  =============  =====================  ==========  ========  =================
 
-Ropt falls steadily with the emitter count at both corners and comes nearest
-50 Ω at 60 emitters, the largest count swept (56.8 Ω at tt and 52.9 Ω at
-slow_hot). NFmin is lowest at 40 emitters at both corners (0.294 dB at tt and
-0.445 dB at slow_hot), and stays within 0.011 dB of that from 30 to 60
-emitters while Rn keeps falling. On noise alone 60 emitters is the choice.
-Q1 was built with 30 emitters instead, because 40 emitters and more made the
-amplifier unstable below 2.5 GHz (see the first failure below). Cex moves
-Zopt to about 7+46j Ω, and Lb with Le1 bring it back towards 50 Ω at a cost of
-25 mV of NFmin at tt. The amplifier's own NF (1.95 dB at tt) is well above
-NFmin because the lossy coils (Q = 10) sit in front of Q1.
+Ropt falls with the emitter count and comes nearest 50 Ω at 60 emitters
+(56.8 Ω at tt and 52.9 Ω at slow_hot), where Rn is lowest too. NFmin stays
+within 0.011 dB of its minimum from 30 to 60 emitters. Q1 is built with 60
+emitters. Cex moves Zopt to about 31 + 80j Ω, which Lb (1.88 nH) and Le1
+(0.65 nH) bring back near 50 Ω at rfin. The amplifier's own Γopt at rfin,
+printed by the sp bench, is 0.17 at 17° at tt and 0.10 at −10° at slow_hot
+(extracted, ``signoff run signoff/lna.toml`` of 2026-12-24), and 0.25 at 12°
+and 0.16 at 0° on the schematic (``signoff sim ... --schematic`` of the same
+day). On the extracted core NF with a 50 Ω source at 290 K is 0.10 dB above
+the printed NFmin at tt and 0.35 dB above it at slow_hot, where NFmin is
+referred to 358 K. The rest of NF above Q1's own NFmin is the loss of the coils with a Q
+of 10, chiefly Lb (about 6 Ω in series with the source).
+
+Stabilising the first stage
+---------------------------
+
+With 60 emitters and the inductive Lc1 load, Q1's Cμ turns negative
+resistance into the base below the band. An sp run on a copy of the schematic
+netlist with Lc1 returned straight to vcc gave K of 0.63 near 1 GHz at
+fast_cold. Lc1 now returns through the core port vc1. Rc1, an rsil of about
+25 Ω with its heads, feeds vc1 from vcc, and Cc1, a 45 µm square cap_cmim
+(about 3 pF), bypasses vc1 to vss. Below about 2 GHz the load on c1 turns
+resistive, and in band Cc1 shorts Rc1, so Lc1 keeps most of its inductance.
+Q1's 2.6 mA drops 65 mV across Rc1. K is at least 2.31 at every corner on the
+extracted core. The lowest K now lies at 8.3 to 11 GHz, and below 2 GHz K
+is at least 16 (extracted, ``signoff run signoff/lna.toml`` of 2026-12-24).
+
+Bias currents
+-------------
+
+The lumped coil model keeps its 5.25 GHz loss resistor at DC, 1.7 Ω in Le1
+and 1.65 Ω in Le2. The replicas' emitters now return through Re1 and Re2,
+rsil resistors of about 22 Ω and 25 Ω with their heads, which are slightly
+more than 10 and 12 times those values. Q1 runs 2.56 mA and Q2 3.05 mA at tt
+(extracted, ``make budget`` of 2026-12-24). The bias holds only with the DC
+resistance that the coil model assumes, so the README states it as a
+requirement on the coils.
+
+In-band response and output
+---------------------------
+
+The first circuit peaked at 26 dB near 3.2 GHz. Lc1 went from 4 nH to 1.5 nH,
+Lc2 from 4 nH to 1.8 nH, C4 from 8 to 7.5 µm, Cex2 from 14 to 13.1 µm, and
+the input from Lb 0.95 nH, Le1 0.52 nH and C1 40 µm to 1.88 nH, 0.65 nH and
+46 µm. The values came from a coordinate search over the four corners of the
+specification on copies of the schematic netlist, with S11, S21, the peak,
+the 2.45 GHz rejection, K and μ as bounds and the worst NF as the figure to
+lower. The gain now peaks at 4.91 to 5.26 GHz, and S21 at 2.45 GHz is at
+least 17.1 dB under the in-band minimum at every corner (extracted, ``make
+budget``).
+
+Rout, an rppd of 1 by 2.5 µm (about 0.72 kΩ), loads rfout below the band.
+μ at 0.5 GHz is 1.16 on the extracted core, where the first circuit without
+Rout gave 1.015. Going from 0.98 kΩ (1 by 3.5 µm) to 0.72 kΩ cost 0.06 dB of
+S21 at tt (extracted sp runs, 2026-12-24).
+
+Schematic and extracted core
+----------------------------
+
+Extraction adds 655 fF of wiring capacitance. It lowers S21 by about 0.5 dB,
+raises NF by 0.09 to 0.15 dB, moves the gain peak down by about 0.1 GHz
+and raises |Δ| from 0.83 to 0.92. The table in the README gives every row on
+both views.
 
 Budgets
 -------
 
-The budget bench (``benches/budget.sp``) measures the plan's budgets on the
-whole amplifier. It drives c1 from a current source on a copy whose input
-sees 50 Ω, and reads Ctot on a second copy with e1 grounded and Lb returned to
-ground. ``make budget`` runs it, the sp bench and the large bench at every
-corner through ``signoff sim`` (without mismatch samples) and holds each figure
-to its budget with ``scripts/budget.tcl``. A budget that misses must stand in
-``signoff/pending`` under ``budget:NAME``, or the target fails. The figures
-below come from that run on 2026-12-23, on the schematic. The rows with one
+``make budget`` runs the budget bench, the sp bench and the large bench at
+every corner through ``signoff sim`` on the extracted core (without mismatch
+samples) and holds each figure with ``scripts/budget.tcl``. A budget that
+misses must stand in ``signoff/pending`` under ``budget:NAME``, or the target
+fails. The figures below come from that run on 2026-12-24. Rows with one
 corner are held there only.
 
 ========================================  ==========  =========  ==========  =========  =========
 Budget                                    Bound       tt         slow_hot    slow_cold  fast_cold
 ========================================  ==========  =========  ==========  =========  =========
-\|Z(c1)\| at 5.25 GHz (Ω)                  ≤ 70        66.2       63.0        62.3       67.8
-Loaded Q of the c1 node                   ≤ 4         0.044      0.017       0.046      0.044
-Ctot at Q1's base (pF)                    0.7–0.9     1.09       1.10        1.23       1.07
-Rd drop (V)                               0.09–0.19   0.162
-Q1 emitter current (mA)                   2.5–3.0     2.34
-Q2 emitter current (mA)                   ≥ 3.0       2.71
-S21 at 5.25 GHz (dB)                      ≥ 17, ≥ 15  19.63      17.31
-μ from 0.5 to 15 GHz                      ≥ 1.1       1.015
-Gain drop at -22 dBm (dB)                 ≤ 0.5       0.500
-Largest \|vc - ve\| at 1.32 V (V)          ≤ 1.5                                         1.474
-Lowest vc - ve at 1.08 V (V)              ≥ 0.5                              0.551
+\|Z(c1)\| at 5.25 GHz (Ω)                  ≤ 70        44.3       43.3        40.7       44.9
+Loaded Q of the c1 node                   ≤ 4         1.87       2.03        1.79       1.70
+Ctot at Q1's base (pF)                    0.7–0.9     1.21       1.18        1.44       1.25
+Rd drop (V)                               0.09–0.19   0.183
+Q1 emitter current (mA)                   2.5–3.0     2.56
+Q2 emitter current (mA)                   ≥ 3.0       3.05
+S21 at 5.25 GHz (dB)                      ≥ 17, ≥ 15  17.14      15.84
+Gain peak (GHz)                           4.8–5.8     5.09       4.93        4.91       5.26
+Rejection at 2.45 GHz (dB)                ≥ 10        19.4       20.7        17.1       17.8
+μ from 0.5 to 15 GHz                      ≥ 1.1       1.074
+Gain drop at -22 dBm (dB)                 ≤ 0.5       0.114
+Largest \|vc - ve\| at 1.32 V (V)          ≤ 1.5                                         1.480
+Lowest vc - ve at 1.08 V (V)              ≥ 0.5                              0.567
 ========================================  ==========  =========  ==========  =========  =========
 
-Four budgets miss and stand in ``signoff/pending``, each with every row of the
-specification that it serves met.
+The loaded Q of c1 is read from the -3 dB width of \|Z(c1)\| around its peak
+nearest 5.25 GHz. Lc1's own self-resonance lifts \|Z(c1)\| again above
+10 GHz, so the upper skirt turns up before it falls 3 dB, and the upper edge
+is taken as the mirror of the lower one. That reads high, never low.
 
-The currents are low because the lumped coil model keeps its 5.25 GHz loss
-resistor at DC. Le1 puts 1.37 Ω under Q1's emitter and Le2 puts 1.71 Ω under
-Q2's, which drop 3.2 mV and 4.6 mV. The replicas have their emitters on vss
-and do not see these drops. The base currents are small (2.9 µA for Q1 and
-3.4 µA for Q2 at tt) and are not the cause. An op run of the budget deck at tt
-with the coils' resistors shorted gives 2.53 mA and 2.99 mA (2026-12-23, on a
-copy of the schematic netlist). A matching rsil under each replica would
-restore the ratio, but it must be sized to the real DC resistance of the
-coils, which is not known yet and is a figure for the datasheet.
+Two budgets stand open in ``signoff/pending``, each with three recorded
+attempts and every row it serves met.
 
-Ctot is high because Cex is 19 µm, which keeps K at 1.59 (see the first
-failure below). On copies of the schematic netlist with the coils left as they
-are, Cex of 17 µm gives 0.98 pF with K of 1.06 at fast_cold, 15 µm gives
-0.89 pF but K of 0.58, and 13 µm gives 0.80 pF with K of 0.15 (sp and budget
-benches at tt and fast_cold, 2026-12-23). Ctot under 0.9 pF therefore costs
-the stability rows.
+Ctot is high because 60 emitters bring about 0.29 pF of Cπ and Cμ and a
+Miller term of about 0.6 pF before Cex. On copies of the schematic netlist
+(2026-12-24, four corners), Cex at 4 µm gives 0.94 to 1.19 pF with S11 of
+−10.9 dB at fast_cold, Cex at 4 µm with 40 emitters gives 0.61 to 0.76 pF but
+S11 of −5.5 dB and Ropt far from 50 Ω, and Lc1 at 1.0 nH gives 0.71 to
+0.87 pF but S21 of 13.1 dB and NF of 2.45 dB at slow_hot. The budget's reason
+is Q1's junction swing at −22 dBm, and the gain drop is 0.18 dB at worst.
 
-μ is low at 0.5 GHz. There S21 and S12 are small, so μ tends to 1/\|S22\|,
-and the AC-coupled output is nearly lossless (\|S22\| = 0.984 at tt). A μ of
-1.1 needs \|S22\| of 0.91 or less at 0.5 GHz, which only a lossy
-low-frequency shunt at rfout can give. That changes the architecture and
-needs its own review first.
+μ tends to 1/\|S22\| where S12·S21 is small. Rout fixes 0.5 GHz, but at
+15 GHz the 100 fF pad of the load makes the output nearly lossless
+(\|S22\| = 0.93), so μ is 1.066 to 1.084 there over the corners. Rout of
+0.98 kΩ gave 1.059 at 15 GHz and Rout of 0.72 kΩ gives 1.074 (extracted sp
+runs at tt). A series 1 by 3 µm rppd with a 6 or 10 µm MIM from rfout to vss,
+on copies of the schematic netlist, costs 0.10 to 0.17 dB of S21 at tt. The
+extracted S21 at tt stands only 0.14 dB over its 17 dB budget, so it was not
+drawn. K is at least 2.31 and \|Δ\| at most 0.92.
+
+Crossing corners
+----------------
+
+``make crossings`` runs the sp, noise, large, supply and power benches once
+on the extracted core at the corners that CI leaves out. The configuration
+``crossings/lna.toml`` includes the locked limits and adds the four corners.
+The run of 2026-12-24 gave the figures below, and every row of the
+specification is met at each of them.
+
+====================  =====  =====  =====  ======  =====  =====  =====  =========  ===========  ========
+Corner                NF     S21    S11    drop    K      Δ      power  vce peak   vce trough   supply
+                      (dB)   (dB)   (dB)   (dB)                  (mW)   1.32 V (V) 1.08 V (V)   drop (dB)
+====================  =====  =====  =====  ======  =====  =====  =====  =========  ===========  ========
+ff, bcs, 85 °C, 1.08  1.84   17.00  −14.4  0.040   2.70   0.90   6.64   1.387      0.497        0.150
+ff, bcs, −20 °C, 1.08 1.26   17.77  −16.4  0.105   2.39   0.90   6.48   1.480      0.532        0.120
+ss, bcs, 27 °C, 1.2   1.78   15.97  −14.7  0.100   2.61   0.90   7.13   1.401      0.711        0.145
+ff, wcs, 27 °C, 1.2   1.42   17.98  −15.8  0.118   2.39   0.92   7.53   1.359      0.576        0.138
+====================  =====  =====  =====  ======  =====  =====  =====  =========  ===========  ========
+
+The lowest VCE at ff, bcs, 85 °C and 1.08 V is 0.497 V, 3 mV under the
+plan's 0.5 V headroom target, which the plan sets at −20 °C. The knee is
+near 0.3 V and the gain drop at that corner is only 0.04 dB, so no change
+was made. The cold fast crossing at 1.08 V, the one the plan names, gives
+0.532 V.
+
+Mismatch
+--------
+
+The mismatch rows run 10 samples at tt with fixed seeds. On the extracted
+core the lowest in-band S21 is 16.85 dB and the highest power 7.71 mW
+(``signoff run signoff/lna.toml`` of 2026-12-24).
 
 Design failures
 ---------------
@@ -125,43 +203,52 @@ Design failures
 Unstable first stage with 60 emitters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Q1 as six Nx = 10 instances (60 emitters, Cex 9 µm) gave an NF of 1.32 dB at
-tt and 1.82 dB at slow_hot. K was negative from 0.56 to 2.5 GHz at every
-corner, -2.16 at 1.0 GHz at tt. The cause is Q1's Cμ with the inductive Lc1
-load on c1. Below resonance the Miller term turns negative resistance into
-the base, -40 Ω at 1 GHz (+48 Ω with Lc1 shorted). A larger Rload1, a larger
-Cex2 or C2, and Lc1 of 2 nH did not mend it. 40 and 50 emitters were unstable
-too, and 30 emitters with Cex 17 µm left K at 1.06 at fast_cold. The fix is
-30 emitters with Cex 19 µm, which gives K of at least 1.59 at every corner. A
-resistor in series with Lc1, through a new port of the core, would allow 60
-emitters again, but it changes the architecture and needs its own review.
+The first circuit tried Q1 as six Nx = 10 instances with Lc1 returned to
+vcc, and K was negative from 0.56 to 2.5 GHz at every corner, −2.16 at
+1.0 GHz at tt. The cause is Q1's Cμ with the inductive Lc1 load, which turns
+negative resistance into the base below the band (−40 Ω at 1 GHz). A larger
+Rload1, a larger Cex2 or C2 and Lc1 of 2 nH did not mend it, and Q1 went
+back to 30 emitters with Cex of 19 µm, at the cost of the noise match. The
+fix is Rc1 and Cc1 on the new port vc1 (see above), and Q1 is 60 emitters.
+
+Gain peak below the band
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Lc1 and Lc2 of 4 nH, the output network resonated near 3 GHz, and S21
+was 26.1 dB at 3.24 GHz against 19.6 dB at 5.25 GHz. The fix is the retune
+above, and two budget rows now hold the peak and the 2.45 GHz rejection at
+every corner.
 
 c1 node above its budget
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first cut (Cex2 12 µm, Le2 0.75 nH) gave \|Z(c1)\| of 75 Ω against the
 70 Ω budget, because stage 2's degenerated input was too high an impedance.
-Cex2 went to 14 µm and Le2 to 0.65 nH, which gives 66 Ω. The higher gain of
-stage 2 then raised Q2's collector peak at fast_cold to 1.505 V, above the
-plan's 1.5 V, so Rd went from 13 µm to 16 µm long. The peak is now 1.474 V.
+Cex2 went to 14 µm and Le2 to 0.65 nH. The retuned core gives 41 to 45 Ω.
 
 Bond-wire resonance
 ~~~~~~~~~~~~~~~~~~~
 
 The 1 nH bond wire of the bench resonates with Cdec near 1.9 GHz, and both
-stages share the undamped supply node. Without a snubber the sp bench at tt
-gives K of -0.86 at 1.69 GHz and \|Δ\| of 1.27, and at fast_cold K of -1.02
-at 1.80 GHz (``signoff sim signoff/lna.toml sp --corner tt,fast_cold`` on a
-copy of the schematic netlist with Rsnub and Csnub removed, 2026-12-23). The
-fix is a snubber from vcc to ground (Rsnub, a 4 µm by 5 µm rsil, in series with
-Csnub, a 100 µm square cap_cmim), which damps the resonance. With it, K is at
-least 1.59 at every corner.
+stages share the supply node. Without a snubber the first circuit gave K of
+−0.86 at 1.69 GHz at tt and −1.02 at 1.80 GHz at fast_cold (sp runs on a copy
+of the schematic netlist with Rsnub and Csnub removed, 2026-12-23). The fix
+is a snubber from vcc to ground (Rsnub, a 4 by 5 µm rsil, in series with
+Csnub, four 50 µm cap_cmim plates), which damps the resonance.
 
 Output capacitor C3 too small
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Shrinking C3 to 11.5 µm to trim the output match raised Q2's collector
 impedance, and its VCE peak rose to 2.17 V. C3 stays at 22 µm.
+
+Power read before the bias settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first power bench averaged 60 to 100 ns after power-up and read 6.19 mW,
+7 % under the settled 6.66 mW of that circuit. The bench now runs 1 µs and
+averages from 0.5 µs, and the post script refuses a window whose halves
+differ by more than 0.2 %.
 
 Instance temperature of the noise source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -172,11 +259,3 @@ that temperature plus 300.15 K, so ``temp=16.85`` gives a 317 K source and
 resistor silent (``noisy=0``) and the reduction adds the noise of a 290 K
 source. The tcltest of a 3 dB pad at 290 K reads 3.0 dB, and the case with an
 instance temperature stays in as a listed miss.
-
-Gain peak below the band
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-S21 peaks near 3.2 GHz at 26.7 dB at tt, above its 19.6 dB at 5.25 GHz. No
-row of the specification covers gain out of band, and K stays above 1 there.
-A receiver that must reject 3 GHz signals needs a filter ahead of this
-amplifier. This is not yet stated in a datasheet, which is not built yet.

@@ -3,8 +3,12 @@ Design review
 
 The plan was reviewed before any design work by reading the requirements and
 the plan alone, working concrete cases through by hand against the npn13G2
-VBIC card. A second reading added case 13. Every finding below changed the
-plan or is carried as an open row, and no limit was eased.
+VBIC card. A second reading added case 13. The first circuit was then read
+as a whole, with its netlists, waveforms, measurement package and documents,
+which gave cases 14 to 23. Its changes to the core (cases 24 to 29) were read
+by one more reviewer who had no part in them and was given only the plan and
+the change. Every finding below changed the design or the plan, or is carried
+as an open row, and no limit was eased.
 
 Findings
 --------
@@ -120,3 +124,140 @@ Findings
        2·S·fs is added. The model comes later and stands in signoff/pending
        with this rule.
      - model bench, which checks NF with a noisy 290 K input, once built
+   * - 14
+     - The gain peaked below the band, at 26.1 dB near 3.24 GHz at tt
+       against 19.6 dB at 5.25 GHz, with 21.7 dB at 2.45 GHz. Lc2 with C3
+       and C4 resonated near 3 GHz.
+     - major
+     - Lc1 went from 4 nH to 1.5 nH (with the damping of case 15), Lc2 from
+       4 nH to 1.8 nH, C4 to 7.5 µm and Cex2 to 13.1 µm. S21 now peaks at
+       4.92 to 5.26 GHz and S21 at 2.45 GHz is at least 17.1 dB under the
+       band minimum at every corner.
+     - budget rows sp.s21_peak_ghz (4.8 to 5.8 GHz) and
+       sp.s21_2g45_rejection_db (at least 10 dB) at every corner, in
+       ``make budget``
+   * - 15
+     - Q1's noise match was not the one asked for. 30 emitters give Ropt of
+       145 Ω, and 60 emitters went unstable through Cμ with the inductive
+       Lc1 load (K of 0.63 near 1 GHz at fast_cold).
+     - major
+     - Q1 is 60 emitters (Ropt 57 Ω at tt, 53 Ω at slow_hot). Lc1 returns
+       through a new port vc1, an rsil Rc1 (about 25 Ω) to vcc and a 45 µm
+       cap_cmim Cc1 to vss, so its load turns resistive below the band and
+       stays inductive in it. K is at least 2.3 at every corner on the
+       extracted core, and NF at slow_hot is 2.09 dB. The change was read
+       by one fresh reviewer (cases 24 to 29).
+     - nf, nf_stretch and k_factor rows, Γopt at rfin printed by the sp
+       bench, and the sweep of ``make gopt``
+   * - 16
+     - The power figure was taken before the bias settled. 60 to 100 ns
+       read 6.19 mW at tt, and the operating point gave 6.66 mW.
+     - major
+     - The power-up transient runs 1 µs and is averaged from 0.5 µs. The
+       post script refuses a window whose halves differ by more than 0.2 %.
+     - power and power_mismatch rows, and a tcltest with an unsettled tail
+   * - 17
+     - The post scripts accepted short data. sp.dat cut to three rows gave
+       k_min of 3.62, and power.dat cut at 61 ns still gave a figure.
+     - major
+     - Every post script is given its sweep or stop time in
+       signoff/lna.toml and refuses a missing end or a missing row.
+     - tcltests that drop a file's tail and a row in its middle, for every
+       file a post script reads
+   * - 18
+     - The c1 loaded-Q budget could not fail. It was the phase slope at
+       5.25 GHz, and a tank of Q 20 at 3.2 GHz read 0.053.
+     - minor
+     - The loaded Q is taken from the -3 dB width of \|Z(c1)\| around its
+       peak nearest 5.25 GHz, swept from 0.5 to 12 GHz, and the peak's
+       frequency is printed. Lc1's self-resonance lifts \|Z(c1)\| above
+       the band, so a side that turns up before it falls 3 dB is taken as
+       the mirror of the other, which can only read high.
+     - tcltests of tanks with known Q, off 5.25 GHz, and with one skirt
+       masked
+   * - 19
+     - μ of 1.1 was posed at 0.5 GHz, where it tends to 1/\|S22\| and the
+       output was nearly lossless (μ of 1.015).
+     - minor
+     - Rout, an rppd of about 0.72 kΩ from rfout to vss, gives μ of 1.16 at
+       0.5 GHz. μ then falls to 1.074 at 15 GHz, where the 100 fF pad makes
+       the output nearly lossless again. Three recorded attempts leave that
+       out of reach, and the budget stands open with them.
+     - mu_min in the sp bench at every corner, ``make budget`` at tt,
+       signoff/pending
+   * - 20
+     - The replicas did not see the coils' DC resistance, so Q1 ran 2.34 mA
+       and Q2 2.71 mA.
+     - minor
+     - Re1 and Re2, rsil resistors under the replica emitters, are scaled
+       10 and 12 times the DC resistance of Le1 and Le2 in the coil model.
+       Q1 runs 2.56 mA and Q2 3.05 mA at tt.
+     - ie_q1_ma and ie_q2_ma budgets in ``make budget``
+   * - 21
+     - IIP3 was read at one level, with its slopes assumed.
+     - minor
+     - The iip3 bench runs -30 and -36 dBm tones and the post script
+       refuses a fundamental slope off 1, or an IM3 slope off 3, by more
+       than 0.3 dB/dB.
+     - a tcltest of a two-tone cubic with a fifth-order term, which is
+       refused
+   * - 22
+     - The large bench typed its source EMF a second time, so a change of
+       the amplitude alone shifted the gain with no error.
+     - minor
+     - The source drives a real 50 Ω resistor from the node vemf, which is
+       written from the simulation, and the post script holds its available
+       power to -22 dBm within 0.2 dB.
+     - compression row, and tcltests of the EMF check
+   * - 23
+     - The documents carried figures that no run made, and named a test of
+       the model fit that did not exist.
+     - minor
+     - Every figure in the README and the design notes names its run and
+       says whether it comes from the schematic or the extracted core. The
+       model's tests are listed as not built.
+     - reading
+   * - 24
+     - Rout of 1.1 kΩ (rppd 0.5 by 1.9 µm with its heads) left μ at 0.5 GHz
+       on the 1.1 budget, 1.087 at wcs passives.
+     - margin
+     - Rout is 1 by 2.5 µm, about 0.72 kΩ. It costs 0.06 dB of S21 against
+       0.98 kΩ and gives μ of 1.16 at 0.5 GHz.
+     - mu_min in the sp bench
+   * - 25
+     - Re1 and Re2 are sized to the coil model's DC resistance, which is
+       its 5.25 GHz loss. A real coil of 0.5 Ω puts Q1 at 2.64 to 2.77 mA.
+     - margin
+     - The bias point holds only with the DC resistance the model assumes
+       (1.7 Ω in Le1, 1.65 Ω in Le2). The datasheet must state it as a
+       requirement on the coils. A mirror deck with a coil of 0.01 Ω puts
+       Q1 at 2.68 to 2.88 mA, inside its budget. Q2 was not run so.
+     - datasheet (not built yet, in signoff/pending)
+   * - 26
+     - The large-signal rows were not rerun after the change, and Q1's
+       junction swing at -20 °C could pass the 0.8 of the plan.
+     - margin
+     - The large bench was run at every corner on the schematic and on the
+       extracted core. The gain drop is 0.18 dB at worst.
+     - compression and breakdown rows
+   * - 27
+     - The comments gave resistor values without the rsil heads. Rc1 is
+       about 25 Ω and drops 65 mV, not 20 Ω and 52 mV.
+     - cosmetic
+     - The comments beside Rc1, Re1, Re2 and Rout give the values with
+       their heads.
+     - reading
+   * - 28
+     - Re1 and Re2 raise the iref pins by 5 to 6 mV, so the compliance from
+       1.08 V shrinks.
+     - cosmetic
+     - The budget bench prints both pin voltages. The datasheet will state
+       the compliance from them.
+     - budget bench, datasheet (not built yet)
+   * - 29
+     - The plan's budgets still describe Q1 of 30 emitters, Lb + Le1 of 1.0
+       to 1.3 nH and an Lb share of 0.2 dB of NF.
+     - cosmetic
+     - The design notes give the sizes as built. Lb is 1.88 nH and costs
+       about 0.5 dB of NF, which the noise match wins back.
+     - design notes

@@ -186,11 +186,12 @@ C {lab_pin.sym} 1060 210 0 0 {name=lq1080c lab=iref1}
 C {lab_pin.sym} 1100 240 0 1 {name=lq1080b lab=rb1}
 C {lab_pin.sym} 1060 270 0 0 {name=lq1080e lab=re1}
 C {lab_pin.sym} 1060 240 0 0 {name=lq1080s lab=vss}
-T {coil DC drop under Q1 (Le1, 1.7 ohm) x 10} 1160 300 0 0 0.25 0.25 {}
+T {~22 ohm with heads, about 10 x Le1 (1.7 ohm)
+the excess holds Q1 at 2.5 mA or more} 1160 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 1200 240 0 0 {name=Re1 w=2e-6 l=5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 210 0 0 {name=lre1p lab=re1}
 C {lab_pin.sym} 1200 270 0 0 {name=lre1m lab=vss}
-T {coil DC drop under Q2 (Le2, 1.65 ohm) x 12} 1960 460 0 0 0.25 0.25 {}
+T {~25 ohm with heads, about 12 x Le2 (1.65 ohm)} 1960 460 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 2000 400 0 0 {name=Re2 w=2e-6 l=6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 370 0 0 {name=lre2p lab=re2}
 C {lab_pin.sym} 2000 430 0 0 {name=lre2m lab=vss}
