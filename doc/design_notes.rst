@@ -71,7 +71,9 @@ fast_cold. Lc1 now returns through the core port vc1. Rc1, an rsil of about
 25 Ω with its heads, feeds vc1 from vcc, and Cc1, a 45 µm square cap_cmim
 (about 3 pF), bypasses vc1 to vss. Below about 2 GHz the load on c1 turns
 resistive, and in band Cc1 shorts Rc1, so Lc1 keeps most of its inductance.
-Q1's 2.6 mA drops 65 mV across Rc1. K is at least 2.31 at every corner on the
+Q1's 2.6 mA drops 65 mV across Rc1. Rc1 and Rd carry 2.6 mA and 3.1 mA,
+under the 4 mA that the kit's PCell data allow a 2 µm rsil (2 mA per µm of
+width). Those data give a per-contact limit only for other rsil variants. K is at least 2.31 at every corner on the
 extracted core. The lowest K now lies at 8.3 to 11 GHz, and below 2 GHz K
 is at least 16 (extracted, ``signoff run signoff/lna.toml`` of 2026-12-24).
 
