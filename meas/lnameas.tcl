@@ -726,6 +726,14 @@ proc lnameas::two_level_figures {strong weak strong_pin weak_pin} {
     if {!($step >= 1.0)} {
         fail "the strong level must lie at least 1 dB over the weak one, not $strong_pin and $weak_pin dBm"
     }
+
+    # Take both intercepts at each level
+    set sides [lmap levels [list $strong $weak] pin [list $strong_pin $weak_pin] {
+        lassign $levels low_intermod low_fundamental high_fundamental high_intermod
+        iip3_figures $pin $low_fundamental $low_intermod $high_fundamental $high_intermod
+    }]
+
+    # Check the slopes and keep the worse level on each side
     set figures [dict create]
     set intercepts {}
     foreach side {low high} fundamental_index [list 1 2] intermod_index [list 0 3] {
@@ -737,16 +745,11 @@ proc lnameas::two_level_figures {strong weak strong_pin weak_pin} {
         if {abs($intermod_slope - 3.0) > $slope_tolerance} {
             fail [format "the %s third-order product rises %.3f dB/dB, not 3" $side $intermod_slope]
         }
-
-        # Take the worse of the two levels
-        set side_intercepts {}
-        foreach levels [list $strong $weak] pin [list $strong_pin $weak_pin] {
-            lappend side_intercepts [intercept_dbm $pin [lindex $levels $fundamental_index] [lindex $levels $intermod_index]]
-        }
-        dict set figures iip3_${side}_dbm [lowest $side_intercepts]
+        set values [lmap one $sides {dict get $one iip3_${side}_dbm}]
+        dict set figures iip3_${side}_dbm [lowest $values]
         dict set figures fundamental_slope_$side $fundamental_slope
         dict set figures intermod_slope_$side $intermod_slope
-        lappend intercepts {*}$side_intercepts
+        lappend intercepts {*}$values
     }
     dict merge [dict create iip3_dbm [lowest $intercepts]] $figures
 }
