@@ -24,6 +24,6 @@ noise v(out) Vin lin 21 5.15g 5.35g
 setplot noise1
 set wr_singlescale
 set wr_vecnames
-wrdata noise.dat inoise_spectrum
+wrdata noise.dat inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -1,0 +1,146 @@
+# Behavioural model fit and check
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root meas]
+package require lnameas
+
+# Input levels in dBm
+set weak_pin -40
+set strong_pin -28
+set check_pin -22
+
+# Transient step and window, as in the large bench
+set until 100e-9
+set step 1.9e-12
+set window_from 80e-9
+
+# Model drive
+# The tone of the NF run sits at bin 1024 of 65536 samples (2.5 MHz off the
+# carrier at 160 MHz), low enough that the cubic term plays no part.
+set sample_rate 160e6
+set model_seed 7
+set source_seed 3
+set gain_samples 2048
+set curve_samples 64
+set nf_samples 65536
+set nf_bin 1024
+set nf_pin -60
+
+# Gain and incident envelope of one transient
+proc level_gain {folder pin} {
+    global until step window_from
+    set table [lnameas::load $folder [level_file $pin]]
+    lnameas::check_run $table $until $step
+    set times [lnameas::scale $table time]
+    lassign [lnameas::window $times $window_from [expr {1.0 / $lnameas::center}]] start end
+    set emf [lnameas::dft $times [lnameas::column $table vemf] $lnameas::center $start $end]
+    lnameas::check_source $emf $lnameas::center $pin
+    set out [lnameas::dft $times [lnameas::column $table vout] $lnameas::center $start $end]
+    list [lnameas::incident_peak $emf] [lnameas::cdiv [lnameas::cmul {2.0 0.0} $out] $emf]
+}
+
+proc level_file {pin} {
+    return "tran_[expr {abs($pin)}].dat"
+}
+
+
+
+
+lnameas::post model {
+    set folder [lnameas::environment SIGNOFF_DIR]
+    lnameas::environment SPICE_USERINIT_DIR
+    cd $root
+
+    # Take S21 from the sp bench
+    lnameas::write_deck benches/sp.sp spice/lna.spice [file join $folder sp.sp] {}
+    lnameas::run_spice $folder sp
+    set sp_table [lnameas::load $folder sp.dat]
+    lnameas::check_sweep $sp_table 0.5e9 15e9 1451
+    set s21 [lnameas::value_at $sp_table S_2_1 $lnameas::center]
+
+    # Take the output density from the noise bench
+    # Its source is silent, so the density holds the amplifier's own noise only.
+    lnameas::write_deck benches/noise.sp spice/lna.spice [file join $folder noise.sp] {}
+    lnameas::run_spice $folder noise
+    set noise_table [lnameas::load $folder noise.dat]
+    lnameas::check_sweep $noise_table 5.15e9 5.35e9 21
+    set density [expr {[lnameas::value_at $noise_table onoise_spectrum $lnameas::center] ** 2}]
+    set nf_transistor [dict get [lnameas::noise_figures $noise_table $lnameas::load_ohms] nf_db]
+
+    # Run the three levels with one step and window
+    set gains [dict create]
+    foreach pin [list $weak_pin $strong_pin $check_pin] {
+        set name "tran_[expr {abs($pin)}]"
+        lnameas::write_deck benches/model_tran.sp spice/lna.spice [file join $folder $name.sp] \
+            [list {^\.param pin=.*$} ".param pin=$pin" {^wrdata tran\.dat } "wrdata [level_file $pin] "]
+        lnameas::run_spice $folder $name
+        dict set gains $pin [level_gain $folder $pin]
+    }
+
+    # Fit the cubic term
+    set fit [lnameas::cubic_fit [dict get $gains $weak_pin] [dict get $gains $strong_pin]]
+    set k3 [dict get $fit k3]
+    set tran_offset [lnameas::tran_offset_db [dict get $fit small_signal] $s21]
+
+    # Build the model with this corner's figures
+    set parameters [list FS $sample_rate G_RE [lindex $s21 0] G_IM [lindex $s21 1] \
+        K3_RE [lindex $k3 0] K3_IM [lindex $k3 1] DENSITY $density SEED $model_seed]
+    set instance {}
+    foreach {name value} $parameters {
+        lappend instance ".$name\([expr {$name eq "SEED" ? $value : [format %.10e $value]}]\)"
+    }
+    lnameas::write_file [file join $folder lna_model_parameters.sv] \
+        "// LNA model at [lnameas::environment SIGNOFF_CORNER]\nlna_model #([join $instance {, }])\n"
+    set program [file join $folder model.vvp]
+    lnameas::compile_model $root $program $parameters
+
+    # Compare the gains at the check level
+    lassign [dict get $gains $check_pin] check_x check_gain
+    set input [lrepeat $gain_samples [list $check_x 0.0]]
+    set model_gain [lnameas::db20 [lnameas::cabs [lnameas::mean_gain $input [lnameas::run_model $program $folder gain $input]]]]
+    set transistor_gain [lnameas::db20 [lnameas::cabs $check_gain]]
+
+    # Draw the model's gain against input power
+    set input {}
+    set curve_pins {}
+    for {set pin -50} {$pin <= -10} {incr pin} {
+        lappend curve_pins $pin
+        lappend input {*}[lrepeat $curve_samples [list [lnameas::incident_for $pin] 0.0]]
+    }
+    set output [lnameas::run_model $program $folder curve $input]
+    set lines [list "pin_dbm model_gain_db"]
+    set start 0
+    foreach pin $curve_pins {
+        set end [expr {$start + $curve_samples - 1}]
+        set gain [lnameas::mean_gain [lrange $input $start $end] [lrange $output $start $end]]
+        lappend lines [format "%d %.6f" $pin [lnameas::db20 [lnameas::cabs $gain]]]
+        incr start $curve_samples
+    }
+    lnameas::write_file [file join $folder model_curve.dat] "[join $lines \n]\n"
+    set lines [list "pin_dbm tran_gain_db"]
+    foreach pin [list $weak_pin $strong_pin $check_pin] {
+        lappend lines [format "%d %.6f" $pin [lnameas::db20 [lnameas::cabs [lindex [dict get $gains $pin] 1]]]]
+    }
+    lnameas::write_file [file join $folder gain_pin.dat] "[join $lines \n]\n"
+
+    # Measure the model's NF with a 290 K source
+    set noise [lnameas::gaussian_samples $nf_samples [lnameas::source_noise_variance $sample_rate] $source_seed]
+    set tone [lnameas::tone_samples $nf_samples $nf_bin [lnameas::incident_for $nf_pin]]
+    set input [lnameas::add_samples $tone $noise]
+    set nf_model [lnameas::model_nf_db $input [lnameas::run_model $program $folder nf $input] $nf_bin]
+
+    set figures [dict create \
+        gain_error_db [expr {abs($model_gain - $transistor_gain)}] \
+        tran_offset_db $tran_offset \
+        model_gain_db $model_gain \
+        transistor_gain_db $transistor_gain \
+        s21_db [lnameas::db20 [lnameas::cabs $s21]] \
+        s21_deg [expr {atan2([lindex $s21 1], [lindex $s21 0]) * 180.0 / $lnameas::pi}] \
+        k3_re [lindex $k3 0] \
+        k3_im [lindex $k3 1] \
+        noise_density_db [lnameas::db10 $density] \
+        nf_model_db $nf_model \
+        nf_transistor_db $nf_transistor]
+    dict set figures nf_difference_db [lnameas::check_model $figures]
+    lnameas::figures $figures
+}

@@ -1,0 +1,3 @@
+.subckt coil p n
+L1 p n 1n
+.ends coil
