@@ -87,7 +87,10 @@ lnameas::post model {
         K3_RE [lindex $k3 0] K3_IM [lindex $k3 1] DENSITY $density SEED $model_seed]
     set instance {}
     foreach {name value} $parameters {
-        lappend instance ".$name\([expr {$name eq "SEED" ? $value : [format %.10e $value]}]\)"
+        if {$name ne "SEED"} {
+            set value [format %.10e $value]
+        }
+        lappend instance ".$name\($value\)"
     }
     lnameas::write_file [file join $folder lna_model_parameters.sv] \
         "// LNA model at [lnameas::environment SIGNOFF_CORNER]\nlna_model #([join $instance {, }])\n"

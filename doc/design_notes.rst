@@ -111,7 +111,7 @@ Schematic and extracted core
 
 Extraction adds 655 fF of wiring capacitance. It lowers S21 by about 0.5 dB,
 raises NF by 0.09 to 0.15 dB, moves the gain peak down by about 0.1 GHz
-and raises |Δ| from 0.83 to 0.92. The table in the README gives every row on
+and raises \|Δ\| from 0.83 to 0.92. The table in the README gives every row on
 both views.
 
 Budgets
@@ -176,15 +176,14 @@ on the extracted core at the corners that CI leaves out. The configuration
 The run of 2026-12-24 gave the figures below, and every row of the
 specification is met at each of them.
 
-====================  =====  =====  =====  ======  =====  =====  =====  =========  ===========  ========
-Corner                NF     S21    S11    drop    K      Δ      power  vce peak   vce trough   supply
-                      (dB)   (dB)   (dB)   (dB)                  (mW)   1.32 V (V) 1.08 V (V)   drop (dB)
-====================  =====  =====  =====  ======  =====  =====  =====  =========  ===========  ========
-ff, bcs, 85 °C, 1.08  1.84   17.00  −14.4  0.040   2.70   0.90   6.64   1.387      0.497        0.150
-ff, bcs, −20 °C, 1.08 1.26   17.77  −16.4  0.105   2.39   0.90   6.48   1.480      0.532        0.120
-ss, bcs, 27 °C, 1.2   1.78   15.97  −14.7  0.100   2.61   0.90   7.13   1.401      0.711        0.145
-ff, wcs, 27 °C, 1.2   1.42   17.98  −15.8  0.118   2.39   0.92   7.53   1.359      0.576        0.138
-====================  =====  =====  =====  ======  =====  =====  =====  =========  ===========  ========
+=======================  =======  ========  ========  =========  ====  ====  ==========  ======================  ========================  ================
+Corner                   NF (dB)  S21 (dB)  S11 (dB)  Drop (dB)  K     Δ     Power (mW)  vce peak at 1.32 V (V)  vce trough at 1.08 V (V)  Supply drop (dB)
+=======================  =======  ========  ========  =========  ====  ====  ==========  ======================  ========================  ================
+ff, bcs, 85 °C, 1.08 V   1.84     17.00     −14.4     0.040      2.70  0.90  6.64        1.387                   0.497                     0.150
+ff, bcs, −20 °C, 1.08 V  1.26     17.77     −16.4     0.105      2.39  0.90  6.48        1.480                   0.532                     0.120
+ss, bcs, 27 °C, 1.2 V    1.78     15.97     −14.7     0.100      2.61  0.90  7.13        1.401                   0.711                     0.145
+ff, wcs, 27 °C, 1.2 V    1.42     17.98     −15.8     0.118      2.39  0.92  7.53        1.359                   0.576                     0.138
+=======================  =======  ========  ========  =========  ====  ====  ==========  ======================  ========================  ================
 
 The lowest VCE at ff, bcs, 85 °C and 1.08 V is 0.497 V, 3 mV under the
 plan's 0.5 V headroom target, which the plan sets at −20 °C. The knee is
@@ -198,6 +197,42 @@ Mismatch
 The mismatch rows run 10 samples at tt with fixed seeds. On the extracted
 core the lowest in-band S21 is 16.85 dB and the highest power 7.71 mW
 (``signoff run signoff/lna.toml`` of 2026-12-24).
+
+Behavioural model
+-----------------
+
+``model/lna_model.sv`` applies y = G·x·(1 − k3·\|x\|²) + n to the peak
+incident envelope x, once per clock at the sample rate FS. The model bench
+(``benches/model.tcl``, a command bench in ``signoff/lna.toml``) fits it on
+the extracted core at each corner. G is S21 at 5.25 GHz from the sp bench
+deck. The output density S comes from the noise bench deck, whose source is
+silent, so S holds the amplifier's own noise only. k3 is fitted from
+transients at −40 and −28 dBm with one step (1.9 ps) and one window (80 to
+100 ns), and a third transient at −22 dBm is the reference for the row.
+
+The figures below come from ``signoff sim signoff/lna.toml model`` of
+2026-12-24 on the extracted core. Gains are in dB and NF with a 290 K source.
+
+==========  ======  ==========  ================  ==============  =========  =========  =========  ==========  =========
+Corner      S21     S21 phase   k3 (1/V²)         Gain at −22     Model at   Gain       Transient  NF,         NF,
+                    (deg)                         dBm, HBTs       −22 dBm    error      offset     HBTs        model
+==========  ======  ==========  ================  ==============  =========  =========  =========  ==========  =========
+tt          17.140  −104.89     3.47 − 4.05j      17.026          17.121     0.095      0.0021     1.578       1.591
+slow_hot    15.836  −114.72     16.16 − 5.39j     15.654          15.748     0.094      0.0037     2.086       2.100
+slow_cold   16.927  −118.83     12.71 − 7.89j     16.760          16.857     0.097      0.0030     1.399       1.414
+fast_cold   17.915  −94.98      3.77 − 6.91j      17.823          17.894     0.071      0.0001     1.254       1.264
+==========  ======  ==========  ================  ==============  =========  =========  =========  ==========  =========
+
+The cubic term under-predicts compression at −22 dBm. At tt the transistors
+lose 0.0045 dB from −40 to −28 dBm and 0.111 dB from −40 to −22 dBm, 25
+times as much for four times the power, so the gain falls faster than \|x\|²
+above −28 dBm. The model's error at −22 dBm is 0.07 to 0.10 dB, inside the
+0.5 dB of the specification, and it grows above −22 dBm. The model's NF is
+0.010 to 0.015 dB above the transistors' at every corner. The draws are seeded
+and the same at each corner, so each corner sees the same sampling error of
+the 65,536-sample NF run. Three other pairs of seeds for the model and the
+source, run at tt with the same G and S outside CI, gave 1.556, 1.586 and
+1.589 dB against the transistors' 1.578 dB.
 
 Design failures
 ---------------

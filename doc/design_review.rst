@@ -64,9 +64,16 @@ Findings
      - The fault bias2_ratio would not be caught by model_gain, because the
        model bench refits to the faulted copy.
      - blocks
-     - The fault is declared on spec:compression. It is not built yet and
-       stands in signoff/pending.
-     - faults check, once the fault is planted
+     - The fault was planted (the stage 2 replica with 8 emitters in place
+       of 2, in the schematic and the layout script) and first declared on
+       spec:compression. The faults check did not catch it there. Q2 falls
+       only to 1.05 to 1.68 mA, because Re2 and the base feed give back part
+       of the ratio, and the worst gain drop is 0.448 dB at fast_cold
+       against 1 dB. It is declared on the budget check instead, which
+       misses Q2's current at tt (1.30 mA against 3.0 mA). The model bench's
+       figures move with it (S21 at tt from 17.14 to 15.21 dB). See the
+       design notes.
+     - faults check of lna (bias2_ratio, on scripts/budget.tcl)
    * - 7
      - A layout fault that opens a replica can vanish, because signoff
        mends an unconnected npn13G2 emitter and kind models has no LVS.
@@ -79,9 +86,10 @@ Findings
        and the .sp S21 at -22 dBm.
      - margin
      - k3 is fitted against a -40 dBm transient with the same step and
-       window, and the model bench holds that offset under 0.05 dB. The
-       model comes later.
-     - model_gain row, and a tcltest of the fit
+       window, and the model bench holds that offset under 0.05 dB. It is
+       0.0001 to 0.0037 dB on the extracted core.
+     - model_gain row, and tcltests of the fit on sampled cubics with a
+       known offset
    * - 9
      - The plan's noise budget was optimistic and Γopt is not near 50 Ω at
        10 emitters.
@@ -214,8 +222,8 @@ Findings
        the model fit that did not exist.
      - minor
      - Every figure in the README and the design notes names its run and
-       says whether it comes from the schematic or the extracted core. The
-       model's tests are listed as not built.
+       says whether it comes from the schematic, the extracted core or the
+       model. The model's tests are in tests/model.test.
      - reading
    * - 24
      - Rout of 1.1 kΩ (rppd 0.5 by 1.9 µm with its heads) left μ at 0.5 GHz
@@ -232,7 +240,7 @@ Findings
        (1.7 Ω in Le1, 1.65 Ω in Le2). The datasheet must state it as a
        requirement on the coils. A mirror deck with a coil of 0.01 Ω puts
        Q1 at 2.68 to 2.88 mA, inside its budget. Q2 was not run so.
-     - datasheet (not built yet, in signoff/pending)
+     - datasheet, coil requirements
    * - 26
      - The large-signal rows were not rerun after the change, and Q1's
        junction swing at -20 °C could pass the 0.8 of the plan.
@@ -251,9 +259,9 @@ Findings
      - Re1 and Re2 raise the iref pins by 5 to 6 mV, so the compliance from
        1.08 V shrinks.
      - cosmetic
-     - The budget bench prints both pin voltages. The datasheet will state
+     - The budget bench prints both pin voltages, and the datasheet states
        the compliance from them.
-     - budget bench, datasheet (not built yet)
+     - budget bench, datasheet
    * - 29
      - The plan's budgets still describe Q1 of 30 emitters, Lb + Le1 of 1.0
        to 1.3 nH and an Lb share of 0.2 dB of NF.

@@ -1063,7 +1063,10 @@ proc lnameas::mean_gain {input output} {
 proc lnameas::compile_model {root target parameters} {
     set overrides {}
     foreach {name value} $parameters {
-        lappend overrides -P model_drive.$name=[expr {$name eq "SEED" ? $value : [format %.10e $value]}]
+        if {$name ne "SEED"} {
+            set value [format %.10e $value]
+        }
+        lappend overrides -P model_drive.$name=$value
     }
     set sources [list [file join $root model lna_model.sv] [file join $root benches model_drive.sv]]
     if {[catch {exec iverilog -g2012 {*}$overrides -o $target {*}$sources 2>@1} message]} {

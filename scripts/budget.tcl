@@ -79,22 +79,27 @@ if {[catch {
 # A miss listed in signoff/pending is open, any other miss fails, and so does
 # a listed row under which nothing misses.
 set failed 0
-set missed {}
+set open_rows {}
+set misses {}
 foreach row $rows {
     lassign $row corner bench name value bound met
     if {$met} {
         set verdict met
     } elseif {[dict exists $listed $name]} {
         set verdict "open (pending)"
-        lappend missed $name
+        lappend open_rows $name
     } else {
         set verdict MISSED
+        lappend misses "missed: $bench.$name at $corner"
         incr failed
     }
     puts [format "%-20s %-20s %10.4f  %-30s %s" $corner $bench.$name $value $bound $verdict]
 }
+foreach miss $misses {
+    puts $miss
+}
 foreach name [dict keys $listed] {
-    if {$name ni $missed} {
+    if {$name ni $open_rows} {
         puts "budget:$name is pending, but it is met wherever it is held"
         incr failed
     }
@@ -102,6 +107,6 @@ foreach name [dict keys $listed] {
 if {$failed} {
     puts "budget: $failed missed"
 } else {
-    puts "budget: held, [llength [lsort -unique $missed]] open"
+    puts "budget: held, [llength [lsort -unique $open_rows]] open"
 }
 exit [expr {$failed > 0}]

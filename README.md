@@ -59,18 +59,40 @@ corners with its corner, then the typical figure (tt, 1.2 V, 27 °C).
 | power over 10 mismatch samples | ≤ 10 mW | | 7.68 mW | | 7.71 mW |
 | NF on the extracted core (stretch) | ≤ 2.7 dB | | | 2.09 dB, slow_hot | 1.58 dB |
 | IIP3, tones at 5.20 and 5.25 GHz (stretch) | ≥ -10 dBm | -9.25 dBm, fast_cold | -8.48 dBm | -7.48 dBm, fast_cold | -6.60 dBm |
+| model gain against the transistors at -22 dBm | ≤ 0.5 dB | | | 0.097 dB, slow_cold | 0.095 dB |
 
-The verdict of `signoff run signoff/lna.toml` is SIGNOFF OPEN, because the
-row of the behavioural model waits for the model. `signoff run
-signoff/lna_core.toml` gives SIGNOFF PASS: DRC clean, LVS matched, K of at
-least 2.31 on the extracted core with the coils, and the pins_swapped fault
-caught.
+The last row compares the behavioural model with the extracted core.
+
+`signoff run signoff/lna.toml` gives SIGNOFF PASS, with the faults le1_unit
+and bias2_ratio caught. `signoff run signoff/lna_core.toml` gives SIGNOFF
+PASS: DRC clean, LVS matched, K of at least 2.31 on the extracted core with
+the coils, and the pins_swapped fault caught. The datasheet,
+`doc/datasheet.rst`, gives every figure against supply and corner.
 
 The gain peaks in band, at 4.91 to 5.26 GHz over the corners, and S21 at
 2.45 GHz is at least 17.1 dB under the in-band minimum (extracted, `make
 budget`). The amplifier's own optimum source reflection at rfin is 0.17 at
 17° at tt and 0.10 at -10° at slow_hot (extracted, sp bench), so a 50 Ω
 source is close to its noise match.
+
+## Behavioural model
+
+`model/lna_model.sv` is a real-number complex-envelope model for chip
+simulations, y = G·x·(1 - k3·|x|²) plus the amplifier's own noise, where x
+is the peak incident envelope and the sample rate FS is a parameter. The
+model bench (`model` in `signoff/lna.toml`) fits G, k3 and the noise density
+on the extracted core at each corner and writes them as an instance line,
+`build/signoff/lna/spec/model/CORNER/lna_model_parameters.sv`. It then runs
+the model in Icarus and holds it against the transistors. On the extracted
+core the model's gain at -22 dBm is within 0.071 to 0.097 dB of the
+transistors' and its NF with a noisy 290 K input within 0.010 to 0.015 dB
+(`signoff run signoff/lna.toml`, 2026-12-24). The cubic term under-predicts
+compression above -28 dBm, so the model is optimistic above -22 dBm. The
+datasheet gives the parameters of every corner. `model/lna_model_tb.sv` is
+its self-checking testbench, run by `make test`.
+
+The amplifier has no logic, so there is no OpenROAD flow and no logic
+testbench. The model is the only SystemVerilog in the project.
 
 ## Ports
 
@@ -106,16 +128,18 @@ Q1 at 2.68 to 2.88 mA with a coil of 0.01 Ω.
 ## Using it
 
 You need ngspice 45, xschem, Magic, KLayout with its Python module (found
-through `PYTHON_EXE`), Tcl 8.6 with tcllib, GNU make, patch and rsync, the IHP
+through `PYTHON_EXE`), Icarus Verilog (`iverilog` and `vvp`), Tcl 8.6 with
+tcllib, gnuplot (Debian's gnuplot-nox), GNU make, patch and rsync, the IHP
 SG13G2 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command,
-which is a tool this project needs and does not hold. Two commands do the
+which is a tool this project needs and does not hold. Three commands do the
 work:
 
-    make          # netlist, draw the core, run every bench at tt on the extracted core
-    make check    # run the tests and the layout rules, hold the budgets, run signoff on each configuration
+    make            # netlist, draw the core, run every bench at tt on the extracted core
+    make check      # run the tests and the layout rules, hold the budgets, run signoff on each configuration
+    make datasheet  # run the datasheet's own runs, check every figure in doc/datasheet.rst, redraw its plots
 
-`make check` is what CI runs (`bash .ci/run`, which first installs the Debian
-packages that are missing). Other targets are:
+CI runs `make check` and then `make datasheet` (`bash .ci/run`, which first
+installs the Debian packages that are missing). Other targets are:
 
 | target | does |
 |---|---|
@@ -126,7 +150,24 @@ packages that are missing). Other targets are:
 | `make crossings` | runs the short benches at the crossing corners, outside CI |
 | `make gopt` | sweeps Q1's noise parameters against its emitter count |
 | `make layout-png` | redraws doc/lna_core_layout.png |
-| `make test` | runs the tcltest suites |
+| `make iip3` | runs the two-tone IIP3 at every corner on the extracted core, for the datasheet |
+| `make datasheet-update` | writes the tables of the runs in build/datasheet into doc/datasheet.rst |
+| `make test` | runs the tcltest suites, the model's testbench among them |
+
+Three faults are planted as patches in `tests/faults/`, each applied by
+`signoff` to a copy of the project:
+
+| fault | slip | caught by |
+|---|---|---|
+| le1_unit | Le1 entered as 6.5 nH | the s11 row |
+| pins_swapped | the e1 and e2 pin labels exchanged in the layout | LVS of lna_core |
+| bias2_ratio | the stage 2 replica drawn with 8 emitters in place of 2 | the budget check (Q2's current at tt) |
+
+bias2_ratio was first declared on the compression row, which did not catch
+it. Q2 falls only to 1.05 to 1.68 mA, and the worst gain drop is 0.448 dB
+against 1 dB (extracted, `signoff sim signoff/lna.toml large` on the faulted
+copy). It moves every figure that the model bench prints, S21 at tt from
+17.14 to 15.21 dB among them.
 
 Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending` with its
@@ -134,15 +175,13 @@ reason, and it is not a sign-off.
 
 ## What is open
 
-`signoff/pending` lists every figure not yet met and every part not yet built,
-and CI prints it. The parts not built are the behavioural model with its row
-(model_gain), the datasheet and the planted fault bias2_ratio, which needs the
-model bench. Two budgets of the plan are out of reach after three recorded
-attempts each, while every row they serve is met. Ctot at Q1's base is 1.18
-to 1.44 pF against 0.7 to 0.9 pF, because 60 emitters bring more Cπ and
-Miller capacitance. μ is 1.066 to 1.084 at 15 GHz against 1.1, because the
-pad capacitance makes the output nearly lossless there. `doc/design_notes.rst`
-gives the attempts and the crossing-corner results.
+`signoff/pending` lists every figure not yet met, and CI prints it. Every row
+of the specification is met, and two budgets of the plan are out of reach
+after three recorded attempts each, while every row they serve is met. Ctot at
+Q1's base is 1.18 to 1.44 pF against 0.7 to 0.9 pF, because 60 emitters bring
+more Cπ and Miller capacitance. μ is 1.074 at 15 GHz at tt against 1.1,
+because the pad capacitance makes the output nearly lossless there.
+`doc/design_notes.rst` gives the attempts and the crossing-corner results.
 
 ## Layout of the repository
 
@@ -150,14 +189,15 @@ gives the attempts and the crossing-corner results.
 |---|---|
 | xschem/ | the leaf schematics lna_stage1, lna_stage2 and lna_bias |
 | spice/ | lna_core (the leaves wired), lna (the core with its coils) and the lumped coil |
-| benches/ | one ngspice deck per bench, and its Tcl post script in benches/post/ |
+| benches/ | one ngspice deck per bench, its Tcl post script in benches/post/, and the model bench with its decks and Icarus drive |
 | meas/ | the Tcl measurement package lnameas |
 | layout/ | the Magic Tcl script that draws lna_core |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners |
-| scripts/ | netlisting, transistor cells and EXTBlock for the layout, the layout rules, the Q1 sweep and the budget check |
+| scripts/ | netlisting, transistor cells and EXTBlock for the layout, the layout rules, the Q1 sweep, the budget check, and the datasheet generator with its gnuplot scripts |
 | tests/ | tcltest suites, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review, the design notes and the layout picture |
+| model/ | the SystemVerilog model and its testbench |
+| doc/ | the datasheet with its plots, the design review, the design notes and the layout picture |
 
 ## Reference
 
