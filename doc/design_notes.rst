@@ -234,6 +234,39 @@ the 65,536-sample NF run. Three other pairs of seeds for the model and the
 source, run at tt with the same G and S outside CI, gave 1.556, 1.586 and
 1.589 dB against the transistors' 1.578 dB.
 
+Planted faults
+--------------
+
+bias2_ratio draws the stage 2 replica with 8 emitters in place of 2, in the
+schematic and in the layout script, so the mirror ratio falls from 1:12 to
+1:3. Q2 does not fall to a quarter of its current, because Re2 and the base
+feed give back part of the ratio. The budget bench puts it at 1.30 mA at tt,
+1.68 mA at slow_hot, 1.48 mA at slow_cold and 1.05 mA at fast_cold, and the
+large bench gives a gain drop of 0.043, 0.322, 0.206 and 0.448 dB at those
+corners (extracted, ``signoff sim signoff/lna.toml budget`` and ``large`` on
+a patched copy, 2026-12-24). The compression row, on which the fault was first
+declared, holds it under 1 dB, and the faults check reported that no item of
+spec:compression went from pass to fail. The fault is declared on the budget
+check, which misses Q2's current at tt along with S21 at tt and slow_hot and
+the drop across Rd.
+
+The model bench follows the fault. On the patched copy
+(``signoff sim signoff/lna.toml model``, extracted, 2026-12-24) it gives the
+figures below, where the clean core gives those of the table above.
+
+==========  ======  ================  ==============  =========  =========  ==========  =========
+Corner      S21     k3 (1/V²)         Gain at −22     Model at   Gain       NF,         NF,
+                                      dBm, HBTs       −22 dBm    error      HBTs        model
+==========  ======  ================  ==============  =========  =========  ==========  =========
+tt          15.210  7.77 − 50.20j     15.253          15.171     0.081      1.655       1.666
+slow_hot    14.472  29.36 − 27.67j    14.149          14.311     0.162      2.153       2.167
+slow_cold   15.567  66.41 − 65.92j    15.361          15.203     0.158      1.448       1.461
+fast_cold   15.644  −64.23 − 51.92j   16.092          15.993     0.099      1.332       1.339
+==========  ======  ================  ==============  =========  =========  ==========  =========
+
+With Q2 starved the gain at fast_cold expands at −22 dBm, so k3 turns
+negative there.
+
 Design failures
 ---------------
 
