@@ -27,13 +27,32 @@ proc write_text {path text} {
     close $channel
 }
 
+# Write the compliance case as the run folders that signoff leaves
+proc write_compliance {case runs} {
+    set folder ""
+    foreach line [split [read_text $case] \n] {
+        if {[regexp {^\[(\S+)\]$} $line -> key]} {
+            set folder [file join $runs compliance spec budget $key]
+            file mkdir $folder
+            write_text [file join $folder post.log] ""
+        } elseif {$folder ne "" && $line ne ""} {
+            set channel [open [file join $folder post.log] a]
+            puts $channel $line
+            close $channel
+        }
+    }
+}
+
+set runs_case [file join $scratch case]
+write_compliance [file join $cases compliance.txt] $runs_case
+
 # Copy the compliance case into a scratch run folder of its own
 proc compliance_copy {name} {
-    global cases scratch
+    global runs_case scratch
     set runs [file join $scratch $name]
     file delete -force $runs
     file mkdir $runs
-    file copy [file join $cases compliance] [file join $runs compliance]
+    file copy [file join $runs_case compliance] [file join $runs compliance]
     return $runs
 }
 
@@ -90,7 +109,7 @@ test number-negative-zero "a rounded negative zero loses its sign" -body {
 puts "testing the reading of run output"
 
 test figure-read "a figure is read from its post.log" -body {
-    datasheet::configure [file join $scratch ci] $cases
+    datasheet::configure [file join $scratch ci] $runs_case
     datasheet::figure compliance budget slow_cold_vdd_1.08 iref2_v
 } -result 0.8777
 
@@ -138,14 +157,14 @@ test figure-no-run "a run that was not made fails" -body {
 } -returnCodes error -match glob -result "the supply run (signoff sim*) has no folder *"
 
 test figure-no-corner "a corner missing from a run fails" -body {
-    datasheet::configure [file join $scratch ci] $cases
+    datasheet::configure [file join $scratch ci] $runs_case
     datasheet::figure compliance budget tt_vdd_1.2 iref1_v
 } -returnCodes error -match glob -result "*has no folder *tt_vdd_1.2"
 
 test figure-command-log "a command bench's log is read past its progress lines" -body {
     write_text [file join $scratch progress spec model tt command.log] \
         "read sp.dat, 1451 rows\ndriving the model with 2048 samples (gain)\ngain_error_db = 0.0949\n"
-    datasheet::configure [file join $scratch progress] $cases
+    datasheet::configure [file join $scratch progress] $runs_case
     datasheet::figure ci model tt gain_error_db
 } -result 0.0949
 
@@ -153,7 +172,7 @@ test figure-command-log "a command bench's log is read past its progress lines" 
 puts "testing the block rewriter on the compliance case"
 
 test rewrite-changed "a changed figure is reported with its row and column" -body {
-    datasheet::configure [file join $scratch ci] $cases
+    datasheet::configure [file join $scratch ci] $runs_case
     set rendered [datasheet::render compliance failures]
     set text [read_text [file join $cases sheet.rst]]
     set previous [datasheet::sheet_blocks $text]
@@ -161,7 +180,7 @@ test rewrite-changed "a changed figure is reported with its row and column" -bod
 } -result {{} {{compliance, table 1, slow_cold, iref2 pin (V): '0.877' in the sheet, '0.878' from the runs}}}
 
 test rewrite-settles "the rewritten sheet matches the runs and keeps its text" -body {
-    datasheet::configure [file join $scratch ci] $cases
+    datasheet::configure [file join $scratch ci] $runs_case
     set rendered [datasheet::render compliance failures]
     set text [datasheet::rewrite [read_text [file join $cases sheet.rst]] $rendered]
     set again [datasheet::sheet_blocks $text]
@@ -171,7 +190,7 @@ test rewrite-settles "the rewritten sheet matches the runs and keeps its text" -
 } -result {{} 1 1 1}
 
 test rewrite-no-marker "a block without its markers fails" -body {
-    datasheet::configure [file join $scratch ci] $cases
+    datasheet::configure [file join $scratch ci] $runs_case
     set rendered [datasheet::render compliance failures]
     datasheet::rewrite "Reference pins\n==============\n\nNo block here.\n" $rendered
 } -returnCodes error -result "the sheet has no markers for block compliance"
@@ -234,7 +253,7 @@ proc write_model_run {folder differences} {
 test model-block "the model block gives three tables and the largest NF difference with its sign" -body {
     set folder [file join $scratch model]
     write_model_run $folder {0.0125 -0.0210 0.0150 0.0100}
-    datasheet::configure $folder $cases
+    datasheet::configure $folder $runs_case
     set lines [datasheet::block_model]
     set cells [dict create {*}[concat {*}[datasheet::items $lines]]]
     list [llength [lsearch -all -glob $lines ".. table:: *"]] [dict get $cells "table 3, worst, Difference (dB)"] \
@@ -244,7 +263,7 @@ test model-block "the model block gives three tables and the largest NF differen
 test model-plot-data "the model's curve and points are written for gnuplot" -body {
     set folder [file join $scratch model]
     write_model_run $folder {0.0125 -0.0210 0.0150 0.0100}
-    datasheet::configure $folder $cases
+    datasheet::configure $folder $runs_case
     file mkdir [file join $scratch model_plots]
     datasheet::data_gain_pin [file join $scratch model_plots]
     set points [datasheet::read_columns [file join $scratch model_plots gain_pin_slow_cold.dat] {pin_dbm tran_gain_db}]
@@ -256,7 +275,7 @@ test model-plot-levels "transistor points at other levels fail" -body {
     set folder [file join $scratch model_levels]
     write_model_run $folder {0.0125 -0.0210 0.0150 0.0100}
     write_text [file join $folder spec model tt gain_pin.dat] "pin_dbm tran_gain_db\n-40 17.1\n-30 17.1\n-22 17.0\n"
-    datasheet::configure $folder $cases
+    datasheet::configure $folder $runs_case
     datasheet::data_gain_pin [file join $scratch model_plots]
 } -returnCodes error -match glob -result "*gain_pin.dat holds the levels -40.0, -30.0, -22.0 dBm, not -40, -28, -22"
 
@@ -264,7 +283,7 @@ test model-plot-garbled "a garbled model curve fails" -body {
     set folder [file join $scratch model_garbled]
     write_model_run $folder {0.0125 -0.0210 0.0150 0.0100}
     write_text [file join $folder spec model slow_hot model_curve.dat] "pin_dbm model_gain_db\n-50 17.1\n-49\n"
-    datasheet::configure $folder $cases
+    datasheet::configure $folder $runs_case
     datasheet::data_gain_pin [file join $scratch model_plots]
 } -returnCodes error -match glob -result "model_curve.dat line 3 has 1 fields, not 2 (pin_dbm, model_gain_db)"
 
@@ -289,7 +308,7 @@ proc write_noise_run {folder {garble 0}} {
 test noise-data "NF of a source-noise input reads 3.01 dB at every corner" -body {
     set folder [file join $scratch noise]
     write_noise_run $folder
-    datasheet::configure $folder $cases
+    datasheet::configure $folder $runs_case
     file mkdir [file join $scratch noise_plots]
     datasheet::data_noise_figure [file join $scratch noise_plots]
     set rows [datasheet::read_columns [file join $scratch noise_plots noise_figure.dat] {GHz tt slow_hot slow_cold fast_cold}]
@@ -299,7 +318,7 @@ test noise-data "NF of a source-noise input reads 3.01 dB at every corner" -body
 test noise-data-garbled "a garbled noise run fails" -body {
     set folder [file join $scratch noise_garbled]
     write_noise_run $folder 1
-    datasheet::configure $folder $cases
+    datasheet::configure $folder $runs_case
     datasheet::data_noise_figure [file join $scratch noise_plots]
 } -returnCodes error -match glob -result "noise.dat line 6 holds 'nan', which is not a finite number"
 
@@ -307,7 +326,7 @@ test noise-data-missing "a noise run without its data fails" -body {
     set folder [file join $scratch noise_missing]
     write_noise_run $folder
     file delete [file join $folder spec noise fast_cold noise.dat]
-    datasheet::configure $folder $cases
+    datasheet::configure $folder $runs_case
     datasheet::data_noise_figure [file join $scratch noise_plots]
 } -returnCodes error -match glob -result "*fast_cold/noise.dat does not exist"
 
