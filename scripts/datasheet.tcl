@@ -873,17 +873,23 @@ proc datasheet::data_gain_supply {folder} {
         "vdd [join [lmap corner $corners {string cat S21_$corner " gain_" $corner}]] (dB, extracted)" $rows
 }
 
+# Read a bench's table of one scale and one column as rows of two numbers
+proc datasheet::bench_columns {path scale name} {
+    set table [lnameas::read_table $path]
+    lmap x [lnameas::scale $table $scale] y [lnameas::column $table $name] {list $x $y}
+}
+
 proc datasheet::data_gain_pin {folder} {
     variable corners
     variable model_pins
     foreach corner $corners {
         set base [folder ci model $corner]
-        set points [read_columns [file join $base gain_pin.dat] {pin_dbm tran_gain_db}]
+        set points [bench_columns [file join $base gain_pin.dat] pin_dbm tran_gain_db]
         set pins [lmap row $points {lindex $row 0}]
         if {[llength $pins] != [llength $model_pins] || [lsearch -exact [lmap pin $pins level $model_pins {expr {$pin == $level}}] 0] >= 0} {
             fail "[file join $base gain_pin.dat] holds the levels [join $pins {, }] dBm, not [join $model_pins {, }]"
         }
-        set curve [read_columns [file join $base model_curve.dat] {pin_dbm model_gain_db}]
+        set curve [bench_columns [file join $base model_curve.dat] pin_dbm model_gain_db]
         set first [lindex $curve 0 0]
         set last [lindex $curve end 0]
         if {[llength $curve] < 2 || $first > -50 || $last < -10} {

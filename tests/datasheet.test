@@ -241,7 +241,7 @@ proc write_model_run {folder differences} {
         write_text [file join $folder spec model $corner command.log] "[join $lines \n]\n"
         write_text [file join $folder spec model $corner gain_pin.dat] \
             "pin_dbm tran_gain_db\n-40 17.137621\n-28 17.133145\n-22 17.026148\n"
-        set curve {}
+        set curve {{pin_dbm model_gain_db}}
         for {set pin -50} {$pin <= -10} {incr pin} {
             lappend curve "$pin [expr {17.14 - 0.0001 * ($pin + 50) ** 2}]"
         }
@@ -285,7 +285,7 @@ test model-plot-garbled "a garbled model curve fails" -body {
     write_text [file join $folder spec model slow_hot model_curve.dat] "pin_dbm model_gain_db\n-50 17.1\n-49\n"
     datasheet::configure $folder $runs_case
     datasheet::data_gain_pin [file join $scratch model_plots]
-} -returnCodes error -match glob -result "model_curve.dat line 3 has 1 fields, not 2 (pin_dbm, model_gain_db)"
+} -returnCodes error -match glob -result "model_curve.dat line 3 has 1 fields, its header has 2"
 
 # Noise figure data
 puts "testing the noise figure data against a 3 dB source"
