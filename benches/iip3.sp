@@ -13,7 +13,11 @@ Iref2 vcc iref2 0.25m
 Vtone1 tone1 0 dc 0 sin(0 20m 5.20g)
 Vtone2 emf tone1 dc 0 sin(0 20m 5.25g)
 Rsrc emf in 50
-Xlna in out iref1 iref2 vcc 0 lna
+* Gain-step pins held in high gain
+Rbias_off bias_off 0 1k
+Rbyp_on byp_on 0 1k
+Rbyp_iso vcc byp_iso 1k
+Xlna in out iref1 iref2 bias_off byp_on byp_iso vcc 0 lna
 Cpad out 0 100f
 Rload out 0 50
 

@@ -12,7 +12,11 @@ Iref2 vcc iref2 0.25m
 * Source of -22 dBm available power behind 50 ohm
 Vemf vemf 0 dc 0 ac 1 sin(0 50.2m 5.25g)
 Rsrc vemf in 50
-Xlna in out iref1 iref2 vcc 0 lna
+* Gain-step pins held in high gain
+Rbias_off bias_off 0 1k
+Rbyp_on byp_on 0 1k
+Rbyp_iso vcc byp_iso 1k
+Xlna in out iref1 iref2 bias_off byp_on byp_iso vcc 0 lna
 Cpad out 0 100f
 Rload out 0 50
 

@@ -9,7 +9,10 @@ Rbondh bondh vcch 0.2
 Iref1h vcch iref1h 0.25m
 Iref2h vcch iref2h 0.25m
 Vinh inh 0 dc 0 ac 1 portnum 1 z0 50
-Xhigh inh outh iref1h iref2h vcch 0 lna
+Rbias_offh bias_offh 0 1k
+Rbyp_onh byp_onh 0 1k
+Rbyp_isoh vcch byp_isoh 1k
+Xhigh inh outh iref1h iref2h bias_offh byp_onh byp_isoh vcch 0 lna
 Cpadh outh 0 100f
 Vouth outh 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -20,7 +23,10 @@ Rbondl bondl vccl 0.2
 Iref1l vccl iref1l 0.25m
 Iref2l vccl iref2l 0.25m
 Vinl inl 0 dc 0 ac 1 portnum 3 z0 50
-Xlow inl outl iref1l iref2l vccl 0 lna
+Rbias_offl bias_offl 0 1k
+Rbyp_onl byp_onl 0 1k
+Rbyp_isol vccl byp_isol 1k
+Xlow inl outl iref1l iref2l bias_offl byp_onl byp_isol vccl 0 lna
 Cpadl outl 0 100f
 Voutl outl 0 dc 0 ac 0 portnum 4 z0 50
 
@@ -31,7 +37,10 @@ Rbondn bondn vccn 0.2
 Iref1n vccn iref1n 0.25m
 Iref2n vccn iref2n 0.25m
 Vinn inn 0 dc 0 ac 1 portnum 5 z0 50
-Xnominal inn outn iref1n iref2n vccn 0 lna
+Rbias_offn bias_offn 0 1k
+Rbyp_onn byp_onn 0 1k
+Rbyp_ison vccn byp_ison 1k
+Xnominal inn outn iref1n iref2n bias_offn byp_onn byp_ison vccn 0 lna
 Cpadn outn 0 100f
 Voutn outn 0 dc 0 ac 0 portnum 6 z0 50
 
