@@ -1,9 +1,9 @@
 # LNA build and checks
 
-BENCHES := sp noise large supply power iip3 budget
+BENCHES := sp noise large supply power iip3 budget bypass bypass_large mode_cost modes
 CONFIGS := signoff/lna_core.toml signoff/lna.toml
 
-.PHONY: all netlist layout layout-png results gopt budget crossings test check clean
+.PHONY: all netlist layout layout-png results gopt budget crossings test check clean bypass-sweep
 
 all: results
 
@@ -30,7 +30,7 @@ layout-png: layout
 	$$PYTHON_EXE scripts/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png 900
 
 # Run every bench at tt
-results: netlist layout
+results: netlist layout ctrl
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  signoff sim signoff/lna.toml $$bench --corner tt || exit 1; \
@@ -41,7 +41,7 @@ gopt:
 	tclsh scripts/gopt.tcl
 
 # Hold the plan's budgets at every corner
-budget: netlist layout
+budget: netlist layout ctrl
 	tclsh scripts/budget.tcl
 
 # Run the short benches once at the crossing corners, outside CI
@@ -49,12 +49,16 @@ crossings: netlist layout
 	signoff sim crossings/lna.toml sp noise large supply power --samples 0 \
 	  --corner fast_hot_low,fast_cold_low,slow_fast_passives,fast_slow_passives
 
+# Sweep the bypass path's sizes at slow_hot, outside CI
+bypass-sweep: netlist layout
+	tclsh scripts/bypass_sweep.tcl
+
 # Run the measurement tests
 test:
 	tclsh tests/all.tcl
 
 # Run the tests and the sign-off
-check: netlist layout test rules budget
+check: netlist layout ctrl test rules budget
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -89,3 +93,17 @@ datasheet-update:
 
 clean:
 	rm -rf build
+
+.PHONY: coils
+
+# Sweep the coils' self-resonance at every corner on the extracted core, outside CI
+coils: netlist layout
+	tclsh scripts/coils.tcl
+
+# Synthesise the gain step's sequencer onto the sg13g2 cells and type it for SPICE
+.PHONY: ctrl
+ctrl:
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/yosys.log -p "tcl scripts/ctrl_synth.tcl build/ctrl"
+	tclsh scripts/ctrl_spice.tcl build/ctrl/lna_ctrl.v build/ctrl/lna_ctrl.spice
+	@tail -n 3 build/ctrl/stat.txt

@@ -2,7 +2,7 @@ LNA plan budgets at 5.25 GHz
 .include ../spice/lna.spice
 .param vdd=1.2
 
-* Copy A, the amplifier as used, with sensed emitter coils
+* Copy A, the amplifier as used, with sensed emitter coils and lna_mode in high gain
 Vsupa supa 0 dc {vdd}
 Lbonda supa bonda 1n
 Rbonda bonda vcca 0.2
@@ -17,6 +17,10 @@ XLc1a vc1a c1a lna_coil l={l_c1}
 XLe2a e2a e2sense lna_coil l={l_e2}
 Vie2 e2sense 0 dc 0
 XLc2a vc2a c2a lna_coil l={l_c2}
+Rbias_offa bias_offa 0 1k
+Rbyp_ona byp_ona 0 1k
+Rbyp_isoa vcca byp_isoa 1k
+Xmodea ina outa b1a c2a iref1a iref2a bias_offa byp_ona byp_isoa vcca 0 lna_mode
 Cpada outa 0 100f
 Rloada outa 0 50
 Ic1 0 c1a dc 0 ac 1
@@ -35,6 +39,10 @@ XLbb lbpb 0 lna_coil l={l_b}
 XLc1b vc1b c1b lna_coil l={l_c1}
 XLe2b e2b 0 lna_coil l={l_e2}
 XLc2b vc2b c2b lna_coil l={l_c2}
+Rbias_offb bias_offb 0 1k
+Rbyp_onb byp_onb 0 1k
+Rbyp_isob vccb byp_isob 1k
+Xmodeb inb outb b1b c2b iref1b iref2b bias_offb byp_onb byp_isob vccb 0 lna_mode
 Cpadb outb 0 100f
 Rloadb outb 0 50
 Ib1 0 b1b dc 0 ac 1

@@ -26,6 +26,8 @@ set bounds {
     {large  gain_drop_db          ""   0.5  tt}
     {large  vce_peak_v            ""   1.5  {{fast_cold vdd=1.32}}}
     {large  vce_trough_v          0.5  ""   slow_cold}
+    {mode_cost nf_cost_db         ""   0.1  tt}
+    {mode_cost s21_cost_db        ""   0.3  tt}
 }
 
 # Read the budget rows of the pending list

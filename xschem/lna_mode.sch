@@ -12,11 +12,15 @@ T {100 um, ~12 ohm at slow_hot,
 Ron sets bypass loss} 140 -420 0 0 0.25 0.25 {}
 T {body on mid in an isolated
 p-well, so gate to body
-stays under 1.32 V at 0 dBm} 420 -420 0 0 0.25 0.25 {}
+stays under 1.32 V at 0 dBm,
+n-well fed through ~20 kohm
+to keep RF off vcc} 420 -420 0 0 0.25 0.25 {}
 T {DC block, tunes the
 bypass output match} 760 -420 0 0 0.25 0.25 {}
-T {20 um, grounds mid
-when the path is open} 180 -160 0 0 0.25 0.25 {}
+T {20 um, grounds mid when the path
+is open, gate at 0.95 vcc in high
+gain so that ripple stays under
+1.32 V, divider idle in off} 180 -160 0 0 0.25 0.25 {}
 T {~21 kohm gate feeds,
 gates follow the channel at RF} -160 -40 0 0 0.25 0.25 {}
 T {~42 kohm to vch} 420 -40 0 0 0.25 0.25 {}
@@ -27,12 +31,12 @@ than 1.32 V} 760 -40 0 0 0.25 0.25 {}
 T {detune of the off amplifier} -160 200 0 0 0.35 0.35 {}
 T {80 um, ~10 ohm,
 grounds b1 in bypass} -40 260 0 0 0.25 0.25 {}
-T {~0.18 pF, c2 sits near vcc,
-value from the bypass sweep} 220 260 0 0 0.25 0.25 {}
+T {~0.5 pF, c2 sits near vcc, smaller
+lets Q2's VCE pass 1.6 V at 0 dBm} 220 260 0 0 0.25 0.25 {}
 T {40 um} 440 260 0 0 0.25 0.25 {}
-T {gd is 0.95 bias_off, keeps
-gate to drain under 1.32 V
-with RF on b1 and dt} 700 260 0 0 0.25 0.25 {}
+T {gd is 0.95 vcc in bypass to hold
+gate to drain under 1.32 V with RF
+on b1 and dt, divider idle in off} 700 260 0 0 0.25 0.25 {}
 T {mirror stops} -160 560 0 0 0.35 0.35 {}
 T {10 um, sink 0.25 mA at ~30 mV} -40 620 0 0 0.25 0.25 {}
 T {wire load estimates} 420 560 0 0 0.35 0.35 {}
@@ -62,7 +66,10 @@ C {lab_pin.sym} 400 -290 0 1 {name=l9 lab=mid}
 C {lab_pin.sym} 400 -320 0 1 {name=l10 lab=mid}
 C {sg13g2_pr/isolbox.sym} 560 -320 0 0 {name=Dwell model=isolbox l=30u w=30u spiceprefix=X}
 C {lab_pin.sym} 560 -380 0 0 {name=l11 lab=mid}
-C {lab_pin.sym} 560 -320 0 1 {name=l12 lab=vcc}
+C {lab_pin.sym} 560 -320 0 1 {name=l12 lab=nwell}
+C {sg13g2_pr/rppd.sym} 660 -240 0 0 {name=Rnwell w=0.5e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 -270 0 0 {name=l73 lab=vcc}
+C {lab_pin.sym} 660 -210 0 0 {name=l74 lab=nwell}
 C {lab_pin.sym} 560 -260 0 0 {name=l13 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 -320 0 0 {name=Cout model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -350 0 0 {name=l14 lab=nb}
@@ -78,9 +85,12 @@ C {lab_pin.sym} 0 -70 0 0 {name=l21 lab=gate_a}
 C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=Rgb w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -130 0 0 {name=l22 lab=byp_on}
 C {lab_pin.sym} 100 -70 0 0 {name=l23 lab=gate_b}
-C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=Rgi w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=Rgi w=0.5e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -130 0 0 {name=l24 lab=byp_iso}
 C {lab_pin.sym} 200 -70 0 0 {name=l25 lab=gate_iso}
+C {sg13g2_pr/rppd.sym} 300 -40 0 0 {name=Rgi2 w=0.5e-6 l=480e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -70 0 0 {name=l71 lab=gate_iso}
+C {lab_pin.sym} 300 -10 0 0 {name=l72 lab=bias_off}
 C {sg13g2_pr/rppd.sym} 440 -100 0 0 {name=Rna w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 -130 0 0 {name=l26 lab=na}
 C {lab_pin.sym} 440 -70 0 0 {name=l27 lab=vch}
@@ -100,7 +110,7 @@ C {lab_pin.sym} 40 290 0 1 {name=l35 lab=b1}
 C {lab_pin.sym} 0 320 0 0 {name=l36 lab=gd}
 C {lab_pin.sym} 40 350 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 40 320 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 320 0 0 {name=Cdt model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 320 0 0 {name=Cdt model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 290 0 0 {name=l39 lab=c2}
 C {lab_pin.sym} 260 350 0 0 {name=l40 lab=dt}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 320 0 0 {name=Sc2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -111,11 +121,11 @@ C {lab_pin.sym} 460 320 0 1 {name=l44 lab=vss}
 C {sg13g2_pr/rppd.sym} 560 440 0 0 {name=Rdt w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 410 0 0 {name=l45 lab=dt}
 C {lab_pin.sym} 560 470 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/rppd.sym} 700 380 0 0 {name=Rgd1 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 380 0 0 {name=Rgd1 w=0.5e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 350 0 0 {name=l47 lab=bias_off}
 C {lab_pin.sym} 700 410 0 0 {name=l48 lab=gd}
-C {sg13g2_pr/rppd.sym} 700 470 0 0 {name=Rgd2 w=0.5e-6 l=400e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 500 0 0 {name=l49 lab=vss}
+C {sg13g2_pr/rppd.sym} 700 470 0 0 {name=Rgd2 w=0.5e-6 l=480e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 500 0 0 {name=l49 lab=byp_iso}
 C {lab_pin.sym} 700 440 0 0 {name=l50 lab=gd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 680 0 0 {name=Sr1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 650 0 1 {name=l51 lab=iref1}
