@@ -20,7 +20,7 @@ XLc2a vc2a c2a lna_coil l={l_c2}
 Rbias_offa bias_offa 0 1k
 Rbyp_ona byp_ona 0 1k
 Rbyp_isoa vcca byp_isoa 1k
-Xmodea ina outa b1a c2a iref1a iref2a bias_offa byp_ona byp_isoa vcca 0 lna_mode
+Xmodea ina outa b1a c2a iref1a iref2a bias_offa byp_ona byp_isoa vdd_ctrla vcca 0 lna_mode
 Cpada outa 0 100f
 Rloada outa 0 50
 Ic1 0 c1a dc 0 ac 1
@@ -42,7 +42,7 @@ XLc2b vc2b c2b lna_coil l={l_c2}
 Rbias_offb bias_offb 0 1k
 Rbyp_onb byp_onb 0 1k
 Rbyp_isob vccb byp_isob 1k
-Xmodeb inb outb b1b c2b iref1b iref2b bias_offb byp_onb byp_isob vccb 0 lna_mode
+Xmodeb inb outb b1b c2b iref1b iref2b bias_offb byp_onb byp_isob vdd_ctrlb vccb 0 lna_mode
 Cpadb outb 0 100f
 Rloadb outb 0 50
 Ib1 0 b1b dc 0 ac 1

@@ -21,7 +21,7 @@ Rbyp_iso_low byp_iso 0 1k
 
 * Ports and mixer pad
 Vin in 0 dc 0 ac 1 portnum 1 z0 50
-Xlna in out iref1 iref2 bias_off byp_on byp_iso vcc 0 lna
+Xlna in out iref1 iref2 bias_off byp_on byp_iso vdd_ctrl vcc 0 lna
 Cpad out 0 100f
 Vout out 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -38,7 +38,7 @@ Rbyp_onn vccn byp_onn 1k
 Rbyp_ison byp_ison 0 1k
 Vsrcn srcn 0 dc 0 ac 1
 Rsrcn srcn inn 50 noisy=0
-Xnoise inn outn iref1n iref2n bias_offn byp_onn byp_ison vccn 0 lna
+Xnoise inn outn iref1n iref2n bias_offn byp_onn byp_ison vdd_ctrln vccn 0 lna
 Cpadn outn 0 100f
 Rloadn outn 0 50 noisy=0
 

@@ -23,7 +23,7 @@ Rbyp_iso_low byp_iso 0 1k
 Vtone tone 0 dc 0 sin(0 0 5.20g)
 Vemf vemf tone dc 0 ac 1 sin(0 0.6325 5.25g)
 Rsrc vemf in 50
-Xlna in out iref1 iref2 bias_off byp_on byp_iso vcc 0 lna
+Xlna in out iref1 iref2 bias_off byp_on byp_iso vdd_ctrl vcc 0 lna
 Cpad out 0 100f
 Rload out 0 50
 

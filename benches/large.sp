@@ -16,7 +16,7 @@ Rsrc vemf in 50
 Rbias_off bias_off 0 1k
 Rbyp_on byp_on 0 1k
 Rbyp_iso vcc byp_iso 1k
-Xlna in out iref1 iref2 bias_off byp_on byp_iso vcc 0 lna
+Xlna in out iref1 iref2 bias_off byp_on byp_iso vdd_ctrl vcc 0 lna
 Cpad out 0 100f
 Rload out 0 50
 

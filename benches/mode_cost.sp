@@ -23,7 +23,7 @@ Rbyp_onm byp_onm 0 1k
 Rbyp_isom vccm byp_isom 1k
 Vsrcm srcm 0 dc 0 ac 1
 Rsrcm srcm inm 50 noisy=0
-Xmode inm outm iref1m iref2m bias_offm byp_onm byp_isom vccm 0 lna
+Xmode inm outm iref1m iref2m bias_offm byp_onm byp_isom vdd_ctrlm vccm 0 lna
 Cpadm outm 0 100f
 Rloadm outm 0 50 noisy=0
 

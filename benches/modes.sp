@@ -4,14 +4,22 @@ LNA mode changes with the sequencer at transistor level
 .param vdd=1.2
 
 * Supply ramp through the bond wire
-Vsup sup 0 dc 0 pwl(0 0 1n {vdd})
+* The DC values serve the operating point at the end, the ramps the transient.
+Vsup sup 0 dc {vdd} pwl(0 0 1n {vdd})
 Lbond sup bond 1n
 Rbond bond vcc 0.2
-Iref1 vcc iref1 dc 0 pwl(0 0 1n 0.25m)
-Iref2 vcc iref2 dc 0 pwl(0 0 1n 0.25m)
+Iref1 vcc iref1 dc 0.25m pwl(0 0 1n 0.25m)
+Iref2 vcc iref2 dc 0.25m pwl(0 0 1n 0.25m)
+
+* Output impedance of the chip's reference mirrors
+Rsource1 vcc iref1 10meg
+Csource1 vcc iref1 50f
+Rsource2 vcc iref2 10meg
+Csource2 vcc iref2 50f
 
 * Probe of the amplifier's own supply current
-* The amplifier's own current is this and the three pin currents below.
+* The amplifier's own current is this, less the sequencer's supply current,
+* plus the three pin currents that the sequencer drives.
 Vcore vcc vcc_core dc 0
 
 * Baseband clock, reset and mode through 50 ohm
@@ -29,8 +37,11 @@ Vmode1 mode1_source 0 pwl(0 0 450n 0 450.1n {vdd} 600n {vdd} 600.1n 0 675n 0 675
 Rmode1 mode1_source mode_1 50
 
 * Sequencer, and the baseband input that reads ready
-Xctrl clk rst_n mode_0 mode_1 bias_off_drive byp_on_drive byp_iso_drive ready vcc 0 lna_ctrl
+Xctrl clk rst_n mode_0 mode_1 bias_off_drive byp_on_drive byp_iso_drive ready vdd_cells 0 lna_ctrl
 Cready ready 0 5f
+
+* Probe of the sequencer's supply, which it takes from lna_mode's vdd_ctrl
+Vcells vdd_ctrl vdd_cells dc 0
 
 * Probes of the current that the sequencer drives into the amplifier's pins
 Vbias_off bias_off_drive bias_off dc 0
@@ -39,7 +50,7 @@ Vbyp_iso byp_iso_drive byp_iso dc 0
 
 * Terminated ports
 Rsrc in 0 50
-Xlna in out iref1 iref2 bias_off byp_on byp_iso vcc_core 0 lna
+Xlna in out iref1 iref2 bias_off byp_on byp_iso vdd_ctrl vcc_core 0 lna
 Cpad out 0 100f
 Rload out 0 50
 
@@ -48,12 +59,13 @@ set wr_singlescale
 set wr_vecnames
 
 * Start from a transient with the reset asserted
-* A failed operating point would leave the flops metastable. Gear integration
-* is used because the trapezoidal rule stopped at fast_cold on a stage 2
-* replica HBT whose self-heating went to NaN.
-option method=gear
-save v(clk) v(rst_n) v(mode_0) v(mode_1) v(bias_off) v(byp_on) v(byp_iso) v(ready) v(vcc) v(sup) i(vsup) i(vcore) i(vbias_off) i(vbyp_on) i(vbyp_iso) l.xlna.xle1.lseries#branch l.xlna.xle2.lseries#branch
-tran 100p 1250n 0 1n uic
+* A failed operating point would leave the flops metastable. The stage 2 HBTs
+* can stall the run at a clock edge with "timestep too small", and which edge
+* depends on the step and the tolerances. This pair of reltol and largest step
+* runs every corner through, and the design notes list the ones that did not.
+option reltol=1e-4
+save v(clk) v(rst_n) v(mode_0) v(mode_1) v(bias_off) v(byp_on) v(byp_iso) v(ready) v(vcc) v(sup) i(vsup) i(vcore) i(vcells) i(vbias_off) i(vbyp_on) i(vbyp_iso) l.xlna.xle1.lseries#branch l.xlna.xle2.lseries#branch
+tran 100p 1250n 0 0.5n uic
 let clk = v(clk)
 let rst_n = v(rst_n)
 let mode_0 = v(mode_0)
@@ -67,7 +79,20 @@ let vsup = v(sup)
 let isup = -i(vsup)
 let ie1 = l.xlna.xle1.lseries#branch
 let ie2 = l.xlna.xle2.lseries#branch
-let icore = i(vcore) + i(vbias_off) + i(vbyp_on) + i(vbyp_iso)
+let icore = i(vcore) - i(vcells) + i(vbias_off) + i(vbyp_on) + i(vbyp_iso)
 wrdata modes.dat clk rst_n mode_0 mode_1 bias_off byp_on byp_iso ready vcc vsup isup ie1 ie2 icore
+
+* Take the off current from an operating point with rst_n held low
+* In the transient each clock edge moves charge through the decoupling, and
+* the charge of the mode change drains for hundreds of ns. The reset makes the
+* flops' state certain, and the reset state is off.
+op
+let bias_off = v(bias_off)
+let byp_on = v(byp_on)
+let byp_iso = v(byp_iso)
+let rst_n = v(rst_n)
+let vcc = v(vcc)
+let icore = i(vcore) - i(vcells) + i(vbias_off) + i(vbyp_on) + i(vbyp_iso)
+wrdata modes_off.dat rst_n bias_off byp_on byp_iso vcc icore
 .endc
 .end

@@ -15,7 +15,7 @@ Vin in 0 dc 0 ac 1 portnum 1 z0 50
 Rbias_off bias_off 0 1k
 Rbyp_on byp_on 0 1k
 Rbyp_iso vcc byp_iso 1k
-Xlna in out iref1 iref2 bias_off byp_on byp_iso vcc 0 lna
+Xlna in out iref1 iref2 bias_off byp_on byp_iso vdd_ctrl vcc 0 lna
 Cpad out 0 100f
 Vout out 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -12,7 +12,7 @@ Vinh inh 0 dc 0 ac 1 portnum 1 z0 50
 Rbias_offh bias_offh 0 1k
 Rbyp_onh byp_onh 0 1k
 Rbyp_isoh vcch byp_isoh 1k
-Xhigh inh outh iref1h iref2h bias_offh byp_onh byp_isoh vcch 0 lna
+Xhigh inh outh iref1h iref2h bias_offh byp_onh byp_isoh vdd_ctrlh vcch 0 lna
 Cpadh outh 0 100f
 Vouth outh 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -26,7 +26,7 @@ Vinl inl 0 dc 0 ac 1 portnum 3 z0 50
 Rbias_offl bias_offl 0 1k
 Rbyp_onl byp_onl 0 1k
 Rbyp_isol vccl byp_isol 1k
-Xlow inl outl iref1l iref2l bias_offl byp_onl byp_isol vccl 0 lna
+Xlow inl outl iref1l iref2l bias_offl byp_onl byp_isol vdd_ctrll vccl 0 lna
 Cpadl outl 0 100f
 Voutl outl 0 dc 0 ac 0 portnum 4 z0 50
 
@@ -40,7 +40,7 @@ Vinn inn 0 dc 0 ac 1 portnum 5 z0 50
 Rbias_offn bias_offn 0 1k
 Rbyp_onn byp_onn 0 1k
 Rbyp_ison vccn byp_ison 1k
-Xnominal inn outn iref1n iref2n bias_offn byp_onn byp_ison vccn 0 lna
+Xnominal inn outn iref1n iref2n bias_offn byp_onn byp_ison vdd_ctrln vccn 0 lna
 Cpadn outn 0 100f
 Voutn outn 0 dc 0 ac 0 portnum 6 z0 50
 

@@ -7,8 +7,14 @@ VBIC card. A second reading added case 13. The first circuit was then read
 as a whole, with its netlists, waveforms, measurement package and documents,
 which gave cases 14 to 23. Its changes to the core (cases 24 to 29) were read
 by one more reviewer who had no part in them and was given only the plan and
-the change. Every finding below changed the design or the plan, or is carried
-as an open row, and no limit was eased.
+the change. The drawn core, the model and the datasheet gave cases 30 and 31,
+and the review of the gain-step plan gave cases 32 to 36. The elements of
+lna_mode that the plan does not describe (the isolated p-well, the channel
+reference, the gate dividers, the output detune and the mirror stops) were
+read by one more reviewer given only the plan and the change, who worked
+cases through them by hand and with small decks of their own on the
+schematic leaves. That gave cases 37 to 41. Every finding below changed the
+design or the plan, or is carried as an open row, and no limit was eased.
 
 Findings
 --------
@@ -269,3 +275,101 @@ Findings
      - The design notes give the sizes as built. Lb is 1.88 nH and costs
        about 0.5 dB of NF, which the noise match wins back.
      - design notes
+   * - 30
+     - The coils' self-resonance was required at 16 GHz, while the
+       specification allows anything above 10 GHz, and the amplifier was not
+       stable over that range. Lb with Le2 at 10.5 GHz gave K of -0.61 to
+       -0.80 on the core alone.
+     - major
+     - COILS_FIX
+     - ``make coils``, recorded in the design notes
+   * - 31
+     - The measurement package was one file of 1,400 lines.
+     - minor
+     - It is split by concern into seven files of the one package lnameas
+       (core, readers, two-port, transient, noise, model, decks), and the
+       gain step's procedures are an eighth (modes).
+     - the tcltest suites, which passed unchanged at 374 tests after the split
+   * - 32
+     - The first sequence closed the bypass path across the biased amplifier
+       while the bias came up. With two 15 Ω switches across 17 dB of gain,
+       K falls to 0.75 (0.53 at fast_cold).
+     - blocks
+     - bias_off low forces byp_on low and byp_iso high, on every cycle and by
+       construction of each output's next value. Into high gain the path
+       opens before the bias turns on, and into bypass the bias turns off
+       OFF_WAIT cycles before the path closes.
+     - the RTL bench of ``tests/ctrl.test`` on every cycle, with the planted
+       iso_late patch caught; closed_biased_ns of the modes bench at every
+       corner, at transistor level (0 ns)
+   * - 33
+     - Full-rail gates with bootstrapping pass the thin-oxide limit. At 1.32 V
+       and 0 dBm gate to bulk reaches 1.64 to 1.74 V.
+     - blocks
+     - Sa and Sb have their bodies on mid in an isolated p-well, so that gate
+       to body follows the channel, and the channel is lifted to 0.077 vcc in
+       bypass alone. Every other gate is driven to 0.95 of its pin.
+     - mos_limit row, bypass_large bench at 1.32 V at every corner
+       (MOS_WORST)
+   * - 34
+     - Nothing resonates the grounded input coil in bypass, and c2 cannot be
+       grounded at DC.
+     - blocks
+     - Series switches of 100 µm, Cin and Cout of 40 µm and a 0.5 pF output
+       detune from c2, chosen by one sweep at slow_hot.
+     - bypass_s21, bypass_s11 and bypass_step rows at every corner; the sweep
+       in the design notes
+   * - 35
+     - A large b1 switch spoils the high-gain match.
+     - margin
+     - Sb1 is 80 µm (about 10 Ω). lna_mode costs NF_COST_TT dB of NF and gains
+       S21_GAIN_TT dB of S21 at tt against the core alone.
+     - every locked row with lna_mode attached in high gain; the two budget
+       rows of ``scripts/budget.tcl`` on the mode_cost bench
+   * - 36
+     - The planted logic fault settle_skip could not be caught, because
+       opening the path early leaves ready unchanged.
+     - blocks
+     - The logic's planted fault is iso_late, the bias turning on in the same
+       cycle as byp_on falls.
+     - caught by the RTL bench of ``tests/ctrl.test``; its [[fault]] entry on
+       ctrl_bench comes with the logic's own bench
+   * - 37
+     - The gate dividers of Siso, Sb1, Sc2 and the mirror stops drew 7.6 to
+       11.5 µA from the control pins in off, where bias_off and byp_iso are
+       both high, and the modes bench could not see it.
+     - major
+     - Each divider returns to the other control pin (gd to byp_iso, Siso's
+       gate to bias_off), so neither carries current in off. The off current
+       counts the pins.
+     - off_current row, taken from an operating point in reset with the pin
+       currents (OFF_WORST)
+   * - 38
+     - The isolated p-well's n-well sat straight on vcc. Its 0.57 pF to mid
+       made vcc the bypass path's RF return, with vcc to rfout at -12.2 dB,
+       and cost 0.6 to 0.9 dB of bypass S21.
+     - margin
+     - The n-well is fed from vcc through 20 kΩ of rppd, and the path was
+       swept again.
+     - bypass rows at every corner
+   * - 39
+     - With the 1 ns supply ramp of the modes bench, the same capacitance
+       kicked mid to 0.76 V and forward-biased the p-well to the drains of Sa
+       and Sb by 0.7 V for about 2 ns.
+     - margin
+     - The fix of case 38, after which the reviewer's deck shows 0.08 V.
+     - the reviewer's start-up deck; no row holds the junction bias
+   * - 40
+     - A plain operating point at tt, with the pins driven from ideal sources
+       and no bond wire, converged to a false point with na, mid and nb at
+       -0.97 V.
+     - margin
+     - The fix of case 38 cures it in the reviewer's deck. The benches'
+       operating points converge at every corner.
+     - bypass and modes benches at every corner
+   * - 41
+     - dt rectifies to +0.06 V at -22 dBm in high gain at fast_hot, and the
+       gain drop grows from 0.11 to 0.14 dB.
+     - cosmetic
+     - None, the gain drop stays far under 1 dB.
+     - compression row of the large bench

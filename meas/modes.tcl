@@ -402,9 +402,33 @@ proc lnameas::modes_figures {table} {
         ready_margin_ns [expr {[lowest $margins] * 1e9}] \
         closed_biased_ns [expr {$closed * 1e9}] \
         bypass_power_mw [expr {$power * 1e3}] \
-        off_core_ua [expr {$core * 1e6}] \
+        off_core_tran_ua [expr {$core * 1e6}] \
         hg_ie1_ma [expr {$i1 * 1e3}] \
         hg_ie2_ma [expr {$i2 * 1e3}] \
         requests [llength $segments] \
         interrupted $interrupted
+}
+
+# Off current from the operating point taken with rst_n held low
+# The reset state is off, so the pins must read off before the current counts.
+proc lnameas::off_current_figures {table} {
+    set file [dict get $table file]
+    if {[dict get $table rows] != 1} {
+        fail "$file holds [dict get $table rows] rows, an operating point has one"
+    }
+    foreach name {rst_n bias_off byp_on byp_iso vcc icore} {
+        set value($name) [lindex [column $table $name] 0]
+    }
+    set supply $value(vcc)
+    if {!($supply > 0)} {
+        fail [format "%s has vcc at %.4g V" $file $supply]
+    }
+    foreach {name high} {rst_n 0 bias_off 1 byp_on 0 byp_iso 1} {
+        set share [expr {$value($name) / $supply}]
+        if {$high ? !($share > 0.9) : !($share < 0.1)} {
+            fail [format "%s has %s at %.4g V of %.4g V, so the amplifier is not held in off by the reset" \
+                $file $name $value($name) $supply]
+        }
+    }
+    dict create off_core_ua [expr {abs($value(icore)) * 1e6}]
 }

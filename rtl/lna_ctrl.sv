@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module lna_ctrl #(
-    parameter int SETTLE   = 20,
+    parameter int SETTLE   = 16,
     parameter int OFF_WAIT = 3
 ) (
     input  logic       clk,
@@ -55,7 +55,9 @@ module lna_ctrl #(
         else if (age != LIMIT)              age <= age + 1'b1;
 
     // Declare ready once the outputs match an unchanged target
-    assign settled    = !want_gain || age >= SETTLE;
+    // Off waits OFF_WAIT cycles too, so that ready also means both stages are
+    // down when the transmitter may start.
+    assign settled    = age >= (want_gain ? SETTLE : OFF_WAIT);
     assign ready_next = want_gain == held_gain && want_bypass == held_bypass
                         && bias_off == !want_gain && byp_on == want_bypass
                         && byp_iso == !want_bypass && settled;

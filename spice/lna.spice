@@ -9,9 +9,10 @@
 .param srf_b=16g srf_e1=16g srf_c1=16g srf_e2=16g srf_c2=16g
 
 * lna_mode is a leaf of its own, netlisted from xschem/lna_mode.sch
-.subckt lna rfin rfout iref1 iref2 bias_off byp_on byp_iso vcc vss
+* vdd_ctrl is the filtered rail that the sequencer takes from vcc.
+.subckt lna rfin rfout iref1 iref2 bias_off byp_on byp_iso vdd_ctrl vcc vss
 Xcore rfin lbp b1 e1 vc1 c1 e2 c2 vc2 rfout iref1 iref2 vcc vss lna_core
-Xmode rfin rfout b1 c2 iref1 iref2 bias_off byp_on byp_iso vcc vss lna_mode
+Xmode rfin rfout b1 c2 iref1 iref2 bias_off byp_on byp_iso vdd_ctrl vcc vss lna_mode
 XLb lbp b1 lna_coil l={l_b} srf={srf_b}
 XLe1 e1 vss lna_coil l={l_e1} srf={srf_e1}
 XLc1 vc1 c1 lna_coil l={l_c1} srf={srf_c1}

@@ -331,8 +331,17 @@ proc modes_table {case} {
         names $names kinds $kinds columns $columns
 }
 
+# The operating point in reset, with the amplifier's own current in off
+proc write_off {folder {levels {0.0 1.2 0.0 1.2 1.2 0.03e-6}}} {
+    set channel [open [file join $folder modes_off.dat] w]
+    puts $channel " sup  rst_n  bias_off  byp_on  byp_iso  vcc  icore"
+    puts $channel " [join [lmap value [list 1.2 {*}$levels] {format %.8e $value}] {  }]"
+    close $channel
+}
+
 proc write_modes {folder table} {
     file mkdir $folder
+    write_off $folder
     set names [dict get $table names]
     set channel [open [file join $folder modes.dat] w]
     puts $channel " time  [join $names {  }]"
@@ -392,7 +401,7 @@ set base_expected [dict create \
     ready_margin_ns [list [expr {40.0 - $eleven_settle}] 0.001] \
     closed_biased_ns [list $closed 0.005] \
     bypass_power_mw [list [bypass_power_mw 16 0.25] 1e-6] \
-    off_core_ua {0.3 1e-6} \
+    off_core_tran_ua {0.3 1e-6} \
     hg_ie1_ma {2.80 1e-5} \
     hg_ie2_ma {2.12 1e-5} \
     requests {6 0} \
@@ -465,7 +474,7 @@ test modes-base "every figure of the base sequence" -body {
 
 test modes-names "the figures come in order" -body {
     dict keys [lnameas::modes_figures $base_table]
-} -result {hg_settle_ns bp_settle_ns off_settle_ns ready_margin_ns closed_biased_ns bypass_power_mw off_core_ua hg_ie1_ma hg_ie2_ma requests interrupted}
+} -result {hg_settle_ns bp_settle_ns off_settle_ns ready_margin_ns closed_biased_ns bypass_power_mw off_core_tran_ua hg_ie1_ma hg_ie2_ma requests interrupted}
 
 # Delaying the bias of the second complete high-gain request by 50 ns moves its 2 % point 50 ns later.
 test modes-late-edge "a bias edge 50 ns later reads 50 ns later" -body {
@@ -506,7 +515,7 @@ test modes-ripple-whole-periods "a supply ripple of one clock period drops out o
     }]
     set table $base_table
     dict set table columns icore [lmap value [dict get $table columns icore] extra $ripple {expr {$value + $extra}}]
-    dict get [lnameas::modes_figures $table] off_core_ua
+    dict get [lnameas::modes_figures $table] off_core_tran_ua
 } -match near -result {0.3 0.02}
 
 test modes-stage2-slower "the slower stage sets the settle time" -body {
@@ -567,12 +576,12 @@ test modes-currents-swapped "the high-gain currents with the two requests exchan
 
 test modes-leak-last "the core current in off comes from the last off segment" -body {
     set case [modes_with [modes_base] 3 leak 0.3e-6]
-    dict get [modes_figures_of [modes_with $case 5 leak -0.5e-6]] off_core_ua
+    dict get [modes_figures_of [modes_with $case 5 leak -0.5e-6]] off_core_tran_ua
 } -match near -result {0.5 1e-6}
 
 test modes-leak-last-swapped "the core current in off with the leaks exchanged" -body {
     set case [modes_with [modes_base] 3 leak -0.5e-6]
-    dict get [modes_figures_of [modes_with $case 5 leak 0.3e-6]] off_core_ua
+    dict get [modes_figures_of [modes_with $case 5 leak 0.3e-6]] off_core_tran_ua
 } -match near -result {0.3 1e-6}
 
 # Sequences that lack a part
@@ -614,6 +623,7 @@ test post-modes "the post script prints the figures of the base sequence" -body 
         }
     }
     set expected [dict map {name bound} $base_expected {list [lindex $bound 0] [expr {max([lindex $bound 1], 1e-4)}]}]
+    dict set expected off_core_ua {0.03 1e-4}
     list $status [misses $figures $expected]
 } -result {0 {}}
 
@@ -668,6 +678,58 @@ foreach {damage pattern} {
         list $status [string match $pattern $output] [llength [figure_lines $output]]
     } -result {1 1 0}
 }
+
+# Off current from the operating point
+puts "testing the off current from the operating point"
+
+test off-current-known "the amplifier's own current in off, read from the operating point" -body {
+    set folder [file join $scratch off-known]
+    file mkdir $folder
+    write_off $folder {0.0 1.3 0.0 1.3 1.3 -0.42e-6}
+    dict get [lnameas::off_current_figures [lnameas::read_table [file join $folder modes_off.dat]]] off_core_ua
+} -match near -result {0.42 1e-9}
+
+foreach {case levels pattern} {
+    reset-high {1.2 1.2 0.0 1.2 1.2 0.03e-6} "*rst_n at 1.2 V*not held in off*"
+    biased {0.0 0.0 0.0 1.2 1.2 0.03e-6} "*bias_off at 0 V*not held in off*"
+    closed {0.0 1.2 1.2 1.2 1.2 0.03e-6} "*byp_on at 1.2 V*not held in off*"
+    open {0.0 1.2 0.0 0.05 1.2 0.03e-6} "*byp_iso at 0.05 V*not held in off*"
+} {
+    test refuse-off-current-$case "an operating point out of off is refused: $case" -body {
+        set folder [file join $scratch off-$case]
+        file mkdir $folder
+        write_off $folder $levels
+        lnameas::off_current_figures [lnameas::read_table [file join $folder modes_off.dat]]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test refuse-off-current-rows "an operating point of two rows is refused" -body {
+    set folder [file join $scratch off-rows]
+    file mkdir $folder
+    write_off $folder
+    set channel [open [file join $folder modes_off.dat] a]
+    puts $channel " 1.3  0.0  1.2  0.0  1.2  1.2  0.03e-6"
+    close $channel
+    lnameas::off_current_figures [lnameas::read_table [file join $folder modes_off.dat]]
+} -returnCodes error -match glob -result "*holds 2 rows*"
+
+test refuse-post-modes-off-absent "modes refuses a run without its operating point" -body {
+    set folder [file join $scratch off-absent]
+    file delete -force $folder
+    file copy $modes_folder $folder
+    file delete [file join $folder modes_off.dat]
+    lassign [run_modes $folder $modes_options] status output
+    list $status [string match "*modes_off.dat does not exist*" $output]
+} -result {1 1}
+
+test refuse-post-modes-off-garbled "modes refuses a garbled operating point" -body {
+    set folder [file join $scratch off-garbled]
+    file delete -force $folder
+    file copy $modes_folder $folder
+    write_text [file join $folder modes_off.dat] " sup  rst_n  bias_off  byp_on  byp_iso  vcc  icore\n 1.2  0.0  1.2  0.0  1.2  1.2  3.0e-8x\n"
+    lassign [run_modes $folder $modes_options] status output
+    list $status [llength [regexp -all -inline -line {^off_core_ua} $output]]
+} -result {1 0}
 
 test refuse-post-modes-until "modes told a longer run" -body {
     lassign [run_modes $modes_folder {-until 1700e-9 -step 0.25e-9}] status output

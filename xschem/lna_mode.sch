@@ -40,6 +40,16 @@ on b1 and dt, divider idle in off} 700 260 0 0 0.25 0.25 {}
 T {mirror stops} -160 560 0 0 0.35 0.35 {}
 T {10 um, sink 0.25 mA at ~30 mV} -40 620 0 0 0.25 0.25 {}
 T {wire load estimates} 420 560 0 0 0.35 0.35 {}
+T {sequencer rail} 1000 200 0 0 0.35 0.35 {}
+T {~50 ohm and ~2 pF, the cells'
+edges draw from Cctrl and not
+through the bond wire on vcc} 1100 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 1040 300 0 0 {name=Rctrl w=1e-6 l=5.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 270 0 0 {name=l75 lab=vcc}
+C {lab_pin.sym} 1040 330 0 0 {name=l76 lab=vdd_ctrl}
+C {sg13g2_pr/cap_cmim.sym} 1040 420 0 0 {name=Cctrl model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 390 0 0 {name=l77 lab=vdd_ctrl}
+C {lab_pin.sym} 1040 450 0 0 {name=l78 lab=vss}
 C {iopin.sym} -140 -360 0 1 {name=p1 lab=rfin}
 C {iopin.sym} -140 -300 0 1 {name=p2 lab=rfout}
 C {iopin.sym} -140 -240 0 1 {name=p3 lab=b1}
@@ -49,6 +59,7 @@ C {iopin.sym} -140 -60 0 1 {name=p6 lab=iref2}
 C {iopin.sym} -140 0 0 1 {name=p7 lab=bias_off}
 C {iopin.sym} -140 60 0 1 {name=p8 lab=byp_on}
 C {iopin.sym} -140 120 0 1 {name=p9 lab=byp_iso}
+C {iopin.sym} -140 140 0 1 {name=p12 lab=vdd_ctrl}
 C {iopin.sym} -140 160 0 1 {name=p10 lab=vcc}
 C {iopin.sym} -140 190 0 1 {name=p11 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 40 -320 0 0 {name=Cin model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}

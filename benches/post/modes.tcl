@@ -8,4 +8,5 @@ lnameas::post modes {
     set table [lnameas::load [dict get $options folder] modes.dat]
     lnameas::check_run $table [dict get $options until] [dict get $options step]
     lnameas::figures [lnameas::modes_figures $table]
+    lnameas::figures [lnameas::off_current_figures [lnameas::load [dict get $options folder] modes_off.dat]]
 }

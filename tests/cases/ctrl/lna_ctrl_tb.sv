@@ -142,7 +142,7 @@ module lna_ctrl_tb;
         rst_n = 1'b1;
         start_count();
         wait_cycles(LONG);
-        expect_steps("reset release", NONE, NONE, NONE, 2);
+        expect_steps("reset release", NONE, NONE, NONE, OFF_WAIT + 2);
 
         $display("checking full sequences");
         request(GAIN);
@@ -156,7 +156,7 @@ module lna_ctrl_tb;
         expect_steps("bypass to high gain", 2, 0, 1, SETTLE + 2);
         request(OFF_ALT);
         wait_cycles(LONG);
-        expect_steps("high gain to off by 11", 0, NONE, NONE, 1);
+        expect_steps("high gain to off by 11", 0, NONE, NONE, OFF_WAIT);
         request(OFF);
         wait_cycles(LONG);
         expect_quiet("11 to 00");
@@ -195,7 +195,7 @@ module lna_ctrl_tb;
         wait_cycles(1);
         request(OFF_ALT);
         wait_cycles(LONG);
-        expect_steps("off during the off wait", NONE, NONE, NONE, 1);
+        expect_steps("off during the off wait", NONE, NONE, NONE, OFF_WAIT > 2 ? OFF_WAIT - 1 : 1);
 
         request(BYPASS);
         wait_cycles(LONG);
@@ -216,7 +216,7 @@ module lna_ctrl_tb;
         wait_cycles(1);
         request(OFF_ALT);
         wait_cycles(LONG);
-        expect_steps("off by 11 during the settle wait", 0, NONE, NONE, 1);
+        expect_steps("off by 11 during the settle wait", 0, NONE, NONE, OFF_WAIT);
 
         $display("checking reset during high gain and release into bypass");
         request(GAIN);

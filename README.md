@@ -91,8 +91,64 @@ compression above -28 dBm, so the model is optimistic above -22 dBm. The
 datasheet gives the parameters of every corner. `model/lna_model_tb.sv` is
 its self-checking testbench, run by `make test`.
 
-The amplifier has no logic, so there is no OpenROAD flow and no logic
-testbench. The model is the only SystemVerilog in the project.
+## Gain step
+
+The amplifier has three modes. High gain is the amplifier above. In bypass
+both stages are off, b1 is grounded, c2 is detuned, and a switched path of
+two series switches carries rfin to rfout at a loss of about 5 dB, for
+signals above about -30 dBm that would overload the mixer. In off both
+stages are off and the path is open with its middle grounded, for the time
+between packets and while the transmitter runs. The switches are in
+`lna_mode` (`xschem/lna_mode.sch`), a leaf beside the drawn core that
+attaches only to its ports, and the modes are sequenced by `lna_ctrl`
+(`rtl/lna_ctrl.sv`), which runs on the baseband's 80 MHz clock.
+
+| mode | mode[1:0] | bias_off | byp_on | byp_iso | amplifier | path |
+|---|---|---|---|---|---|---|
+| off, and reset | 00 or 11 | 1 | 0 | 1 | off, b1 grounded | open, middle grounded |
+| high gain | 01 | 0 | 0 | 1 | on | open, middle grounded |
+| bypass | 10 | 1 | 1 | 0 | off, b1 grounded, c2 detuned | closed |
+
+The path is never closed across a biased amplifier, because the two would
+form a loop with a K of 0.5 to 0.75. Whenever bias_off is low, byp_on is low
+and byp_iso is high, on every cycle, also while a request is cut short by a
+newer one. Into high gain byp_on falls, byp_iso rises on the next cycle, and
+the bias turns on after that. Into bypass the bias turns off first, byp_iso
+falls OFF_WAIT cycles later and byp_on rises on the next cycle. Into off
+byp_on falls, then byp_iso rises and the bias turns off. ready falls on the
+clock edge that takes a new request. It rises SETTLE cycles after the bias
+turns on in high gain, one cycle after byp_on rises in bypass, and OFF_WAIT
+cycles after the bias turns off in off.
+
+| parameter | value | reason |
+|---|---|---|
+| SETTLE | 16 cycles, 200 ns | 1.25 times the slowest high-gain settling, 148 ns at slow_cold |
+| OFF_WAIT | 3 cycles, 37.5 ns | both stages fall under 1 % of their current in 6 to 10 ns |
+
+| port | block | direction | meaning |
+|---|---|---|---|
+| bias_off | lna_mode | input, full rail | both mirrors off, b1 grounded, c2 detuned |
+| byp_on | lna_mode | input, full rail | series switches of the path on |
+| byp_iso | lna_mode | input, full rail | shunt switch at the middle of the path on |
+| vdd_ctrl | lna_mode | output | the sequencer's rail, vcc through about 50 Ω with 2 pF to vss |
+| clk | lna_ctrl | input | baseband clock, 80 MHz |
+| rst_n | lna_ctrl | input | asserted asynchronously, released through the block's own two-flop synchroniser |
+| mode[1:0] | lna_ctrl | input | synchronous to clk |
+| bias_off, byp_on, byp_iso | lna_ctrl | output | registered, straight to lna_mode's pins |
+| ready | lna_ctrl | output | the requested mode has settled |
+
+The sequencer takes its rail from vdd_ctrl rather than from vcc itself. On
+vcc, every edge of its cells kicked the collector currents by up to 10 % for
+about a nanosecond through the bond wire. `make ctrl` synthesises lna_ctrl
+with Yosys onto the kit's sg13g2 cells (typical Liberty) into
+`build/ctrl/lna_ctrl.v` and types it onto the cells' SPICE subcircuits by pin
+name into `build/ctrl/lna_ctrl.spice` (`scripts/ctrl_spice.tcl`). MAKE_CTRL
+
+The references must be stopped or gated by you only if you want the last
+0.5 mW of bypass and off: lna_mode sinks both reference currents to vss
+while the bias is off, so they flow in off and bypass.
+
+GAIN_RESULTS
 
 ## Ports
 
@@ -130,7 +186,9 @@ Q1 at 2.68 to 2.88 mA with a coil of 0.01 Ω.
 You need ngspice 45, xschem, Magic, KLayout with its Python module (found
 through `PYTHON_EXE`), Icarus Verilog (`iverilog` and `vvp`), Tcl 8.6 with
 tcllib, gnuplot (Debian's gnuplot-nox), GNU make, patch and rsync, the IHP
-SG13G2 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command,
+SG13G2 PDK under `PDK_ROOT`, Yosys with its built-in `read_slang`, the stock
+OpenROAD flow's ihp-sg13g2 platform under `FLOW_HOME` (for its list of cells
+not to use), and `signoff`, the project's sign-off command,
 which is a tool this project needs and does not hold. Three commands do the
 work:
 
@@ -144,6 +202,9 @@ installs the Debian packages that are missing). Other targets are:
 | target | does |
 |---|---|
 | `make netlist` | netlists the leaves and writes the LVS netlist of lna_core |
+| `make ctrl` | synthesises lna_ctrl and types its gate-level netlist for ngspice |
+| `make bypass-sweep` | sweeps the bypass path's sizes at slow_hot, outside CI |
+| `make coils` | runs the sp bench with the coils' self-resonance moved, outside CI |
 | `make layout` | draws build/gds/lna_core.gds with Magic from layout/lna_core.tcl |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core |
 | `make budget` | holds the plan's budgets at every corner |
@@ -154,7 +215,7 @@ installs the Debian packages that are missing). Other targets are:
 | `make datasheet-update` | writes the tables of the runs in build/datasheet into doc/datasheet.rst |
 | `make test` | runs the tcltest suites, the model's testbench among them |
 
-Three faults are planted as patches in `tests/faults/`, each applied by
+Four faults are planted as patches in `tests/faults/`, each applied by
 `signoff` to a copy of the project:
 
 | fault | slip | caught by |
@@ -162,6 +223,7 @@ Three faults are planted as patches in `tests/faults/`, each applied by
 | le1_unit | Le1 entered as 6.5 nH | the s11 row |
 | pins_swapped | the e1 and e2 pin labels exchanged in the layout | LVS of lna_core |
 | bias2_ratio | the stage 2 replica drawn with 8 emitters in place of 2 | the budget check (Q2's current at tt) |
+| iso_swapped | the shunt switch Siso's gate fed from byp_on in place of byp_iso | the bypass_s21 row |
 
 bias2_ratio was first declared on the compression row, which did not catch
 it. Q2 falls only to 1.05 to 1.68 mA, and the worst gain drop is 0.448 dB
@@ -187,14 +249,15 @@ because the pad capacitance makes the output nearly lossless there.
 
 | folder | holds |
 |---|---|
-| xschem/ | the leaf schematics lna_stage1, lna_stage2 and lna_bias |
-| spice/ | lna_core (the leaves wired), lna (the core with its coils) and the lumped coil |
+| xschem/ | the leaf schematics lna_stage1, lna_stage2, lna_bias and lna_mode |
+| rtl/ | the sequencer lna_ctrl |
+| spice/ | lna_core (the leaves wired), lna (the core with its coils and lna_mode) and the lumped coil |
 | benches/ | one ngspice deck per bench, its Tcl post script in benches/post/, and the model bench with its decks and Icarus drive |
 | meas/ | the Tcl measurement package lnameas |
 | layout/ | the Magic Tcl script that draws lna_core |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners |
-| scripts/ | netlisting, transistor cells and EXTBlock for the layout, the layout rules, the Q1 sweep, the budget check, and the datasheet generator with its gnuplot scripts |
+| scripts/ | netlisting, transistor cells and EXTBlock for the layout, the layout rules, the Q1 sweep, the bypass sweep, the coil sweep, the budget check, the sequencer's synthesis and SPICE typing, and the datasheet generator with its gnuplot scripts |
 | tests/ | tcltest suites, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | model/ | the SystemVerilog model and its testbench |
 | doc/ | the datasheet with its plots, the design review, the design notes and the layout picture |
