@@ -267,6 +267,158 @@ fast_cold   15.644  −64.23 − 51.92j   16.092          15.993     0.099      
 With Q2 starved the gain at fast_cold expands at −22 dBm, so k3 turns
 negative there.
 
+Gain step
+---------
+
+The gain step adds lna_mode, a leaf of switches that attaches only to the
+core's ports, and lna_ctrl, the sequencer that drives it from the baseband's
+80 MHz clock. The drawn core is unchanged. In bypass both stages are off, b1
+is grounded through Sb1, c2 is pulled towards vss through the 0.5 pF Cdt and
+Sc2, and the input is carried to the output through Cin, Sa, Sb and Cout. In
+off the path is open and its middle is grounded by Siso. In high gain every
+switch is open and lna_mode only loads the core.
+
+Bypass path sizing
+~~~~~~~~~~~~~~~~~~
+
+The off amplifier sits near series resonance at both ports, so the bypass
+match comes from the path's own DC blocks and from the two detuning switches.
+``make bypass-sweep`` (``scripts/bypass_sweep.tcl``) writes a copy of the
+lna_mode netlist for every point of a grid of series switch width W, Cin,
+Cout and Cdt (side lengths of square cap_cmim), and runs the bypass bench on
+each at slow_hot with the extracted core. The table gives the points at
+W = 100 µm and Cdt = 18 µm, then the chosen Cin and Cout at every W and Cdt
+(``make bypass-sweep``, extracted core and lna_mode's schematic, 2026-12-24).
+
+=====  =======  ========  =======  ===========  ===========  ========
+W      Cin      Cout      Cdt      S21 min      S11 max      Step
+(µm)   (µm)     (µm)      (µm)     (dB)         (dB)         (dB)
+=====  =======  ========  =======  ===========  ===========  ========
+100    30       30        18       −7.401       −16.25       23.33   
+100    30       40        18       −7.020       −17.48       22.96   
+100    30       55        18       −6.830       −17.24       22.79   
+100    30       70        18       −6.761       −16.88       22.72   
+100    40       30        18       −7.002       −19.02       22.95   
+100    40       40        18       −6.722       −17.55       22.68   
+100    40       55        18       −6.601       −15.88       22.57   
+100    40       70        18       −6.562       −15.14       22.53   
+100    55       30        18       −6.812       −19.05       22.77   
+100    55       40        18       −6.601       −16.05       22.57   
+100    55       55        18       −6.525       −14.26       22.49   
+100    55       70        18       −6.505       −13.55       22.48   
+80     40       40        14       −6.823       −14.12       22.68   
+80     40       40        18       −7.349       −15.57       23.24   
+80     40       40        22       −7.813       −16.64       23.73   
+100    40       40        14       −6.210       −15.48       22.13   
+100    40       40        22       −7.171       −19.17       23.15   
+120    40       40        14       −5.786       −16.51       21.78   
+120    40       40        18       −6.287       −19.24       22.32   
+120    40       40        22       −6.725       −21.46       22.77   
+=====  =======  ========  =======  ===========  ===========  ========
+
+
+The point chosen is W = 100 µm with Cin and Cout of 40 µm and Cdt of 18 µm.
+A Cdt of 11 µm gives about 0.5 dB more bypass S21, but then Q2's collector
+swings to 1.64 V at 0 dBm and 1.32 V at fast_cold (bypass_large bench), over
+the 1.6 V limit, because c2 follows rfout through C3. At 18 µm the peak is
+VCE_PEAK. A width of 120 µm gains 0.43 dB in bypass, and it adds about
+20 fF to rfin and rfout in high gain, where the NF cost is already
+NF_COST_TT dB of its 0.1 dB budget at tt.
+
+Thin-oxide limit
+~~~~~~~~~~~~~~~~
+
+At 1.32 V and 0 dBm in bypass the input swings by about 0.4 V. The gates of Sa
+and Sb are fed from byp_on through 21 kΩ, so they follow their channel at RF.
+Their bodies sit on the middle node mid, inside an isolated p-well (the kit's
+isolbox, its n-well fed from vcc through 20 kΩ), so gate to body follows the
+channel too. The channel is referred to vch, a divider from byp_on that puts
+it at 0.077 vcc in bypass and at vss otherwise, so the gates sit 1.22 V above
+their channel at 1.32 V. Siso's gate is driven through a divider to 0.95 of
+its pin, and the gates of Sb1, Sc2 and the mirror stops Sr1 and Sr2 through a
+divider (gd) to 0.92 of bias_off, because vcc itself
+ripples up to 14 mV above its setting with 0 dBm in bypass. Each divider
+returns to the other control pin (gd to byp_iso and Siso's gate to
+bias_off), so it carries current only in the mode that needs it and none in
+off. The largest voltage between two terminals of any MOS of lna_mode is
+MOS_PEAK (bypass_large bench at 1.32 V).
+
+Cost in high gain
+~~~~~~~~~~~~~~~~~
+
+The mode_cost bench holds two copies of the amplifier, one with lna_mode in
+high gain and one without, and reads S21 and NF of both at 5.25 GHz. COST_TABLE
+
+lna_mode raises S21 in high gain by S21_GAIN_TT dB, because Cdt and Sc2's off
+capacitance on c2 shift the output match towards the band. The NF cost is
+mostly Sb1's off capacitance on b1 and the loss of the open path at rfin.
+
+Mode changes
+~~~~~~~~~~~~
+
+The modes bench runs the whole amplifier with its coils and lna_ctrl on the
+kit's standard-cell SPICE, from a supply ramp with rst_n low, through reset,
+off, high gain, bypass, high gain cut short by code 11, high gain and off.
+The collector currents are taken from the emitter coils, and they are judged
+on their mean over one clock period. Every edge of the logic kicks the shared
+vcc through the bond wire, and the emitter coils then carry up to 10 % of the
+stage current as junction displacement current for about 1 ns. Such a spike
+is not a move of the bias point, and it must not count as current in an
+amplifier that is off. The settle figures also stop where the mode inputs
+move for the next request, for the same reason. The off current is taken from
+an operating point with rst_n held low at the end of the run, because in the
+transient each clock edge moves charge through the decoupling, and the charge
+of the last mode change still drains 200 ns later. MODES_TABLE
+
+SETTLE is 16 cycles (200 ns). The slowest high-gain settling is HG_MAX at
+slow_cold, and 1.25 times that is HG_125, so 15 cycles would do. OFF_WAIT is 3
+cycles (37.5 ns), where both stages fall under 1 % in 6 to 10 ns. Off waits
+OFF_WAIT cycles too before ready rises. In the first cut ready rose one cycle
+after an off request, before the stages had fallen under 1 %, and the modes
+bench read a ready margin of -4 to -6 ns.
+
+Simulation hazards
+~~~~~~~~~~~~~~~~~~
+
+The modes bench stalled with "timestep too small" on one of the two stage 2
+replica HBTs (x63 or x64 of the extracted core) at a rising clock edge. The
+log also says that the temperature limiting function of a self-heating HBT
+received NaN, but runs that go through print that too. The stall needs the logic on the
+amplifier's supply. On a copy with lna_ctrl fed from an ideal source of its
+own, the run at tt went through 300 ns where the same deck had stalled at
+293.75 ns, and turning off the self-heating of both replicas on a copy moved
+the stall to x62, a third of Q2. Which edge stalls depends on the time step
+and the tolerances, as the runs below show. They were made on copies of the
+modes deck outside CI on 2026-12-24, at fast_cold unless a corner is named.
+
+===================================  ============  ==============================================
+Options                              Largest step  Result
+===================================  ============  ==============================================
+trapezoidal, reltol 1e-3             1 ns          stalled at 581 ns
+gear                                 1 ns          tt and both slow corners ran, stalled at 106,
+                                                   381 and 581 ns in three builds
+gear with rshunt, gmin 1e-11,        1 ns          stalled at 81 to 594 ns
+itl4 100, abstol 1e-10 or 1e-9
+gear, abstol 1e-10, vntol 1e-5       1 ns          ran, and stalled at 0.8 and 1.2 ns
+gear, reltol 1e-4                    1 and 0.5 ns  stalled at 1 ns, ran at 0.5 ns
+gear, maxord 1                       1 ns          stalled at 344 ns at tt and 581 ns
+trapezoidal, reltol 1e-4             1 ns          fast_cold and both slow corners ran, tt
+                                                   stalled at 294 ns; with the reference feed
+                                                   below every corner ran, and tt at 1.2 ns and
+                                                   fast_cold at 0.8 and 1.2 ns stalled
+the same with vdd_ctrl filtered      1 ns          stalled at 306 ns
+the same                             0.5 ns        every corner ran (the bench as it stands)
+===================================  ============  ==============================================
+
+The bench runs the trapezoidal rule with reltol 1e-4 and a largest step of
+0.5 ns, and feeds each reference through 10 MΩ and 50 fF, the output of the
+chip's reference mirror. Rctrl and Cctrl stay in lna_mode to keep the
+sequencer's edge currents off the bond wire, and on their own they did not
+remove the stall.
+The cause inside the device model was not found, so a change to the deck or
+to the netlists can bring the stall back at another edge, and the bench must
+then be run again at every corner before it is committed.
+
 Design failures
 ---------------
 
@@ -329,3 +481,48 @@ that temperature plus 300.15 K, so ``temp=16.85`` gives a 317 K source and
 resistor silent (``noisy=0``) and the reduction adds the noise of a 290 K
 source. The tcltest of a 3 dB pad at 290 K reads 3.0 dB, and the case with an
 instance temperature stays in as a listed miss.
+
+Ready before off had settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sequencer raised ready one cycle after an off request. The stages
+take 15 to 19 ns to fall under 1 % of their current on the clock-period mean,
+so the modes bench read a ready margin of −4.2 to −6.3 ns at tt, slow_hot and
+slow_cold. Off now waits OFF_WAIT cycles after the bias turns off, and the
+margin is positive at every corner.
+
+Gate dividers drawing current in off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dividers on gd and on Siso's gate first returned to vss, so with
+bias_off and byp_iso both high in off they drew 7.6 to 11.5 µA from the
+control pins, which the first off current probe did not count. Each divider
+now returns to the other control pin, and the off current counts the pins.
+
+Isolated well on vcc
+~~~~~~~~~~~~~~~~~~~~
+
+The isolbox's n-well first sat on vcc, so its 0.57 pF to mid made vcc the
+bypass path's RF return and cost 0.6 to 0.9 dB of bypass S21. It is now fed
+through 20 kΩ, and bypass S21 at slow_hot rose from −6.68 to −5.72 dB at the
+same sizes (``make bypass-sweep`` before and after).
+
+Output detune too small
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A Cdt of 11 µm gave the best bypass S21, but Q2's VCE reached 1.64 V at 0 dBm
+at fast_cold and 1.32 V (bypass_large bench), because c2 follows rfout
+through C3 when it is not held down. Cdt is 18 µm.
+
+Output detune loading high gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Sc2 at 40 µm, lna_mode raised S21 in high gain by 0.45 dB, and the largest
+VCE peak at −22 dBm, fast_cold and 1.32 V rose from 1.480 to 1.503 V (large
+bench), over the plan's 1.5 V budget. On copies of the lna_mode netlist at
+that corner (``signoff sim`` of the large and bypass_large benches,
+2026-12-24), Cdt at 16 µm gave 1.503 V, Sc2 at 80 µm 1.509 V, Sc2 at 28 µm
+1.501 V, and Sc2 at 20 µm 1.498 V, but then Sc2's gate to drain reached
+1.323 V in bypass. Sc2 is 20 µm and gd is lowered from 0.95 to 0.92 of
+bias_off, which gives 1.498 V in high gain, 1.523 V in bypass at 0 dBm and
+1.288 V for any MOS, at the cost of 0.9 dB of bypass S21 at slow_hot.

@@ -308,7 +308,7 @@ Findings
      - blocks
      - Sa and Sb have their bodies on mid in an isolated p-well, so that gate
        to body follows the channel, and the channel is lifted to 0.077 vcc in
-       bypass alone. Every other gate is driven to 0.95 of its pin.
+       bypass alone. Every other gate is driven to 0.92 or 0.95 of its pin.
      - mos_limit row, bypass_large bench at 1.32 V at every corner
        (MOS_WORST)
    * - 34

@@ -33,8 +33,9 @@ T {80 um, ~10 ohm,
 grounds b1 in bypass} -40 260 0 0 0.25 0.25 {}
 T {~0.5 pF, c2 sits near vcc, smaller
 lets Q2's VCE pass 1.6 V at 0 dBm} 220 260 0 0 0.25 0.25 {}
-T {40 um} 440 260 0 0 0.25 0.25 {}
-T {gd is 0.95 vcc in bypass to hold
+T {20 um, wider loads c2 in high
+gain and lifts Q2's VCE peak} 440 260 0 0 0.25 0.25 {}
+T {gd is 0.92 vcc in bypass to hold
 gate to drain under 1.32 V with RF
 on b1 and dt, divider idle in off} 700 260 0 0 0.25 0.25 {}
 T {mirror stops} -160 560 0 0 0.35 0.35 {}
@@ -124,7 +125,7 @@ C {lab_pin.sym} 40 320 0 1 {name=l38 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 260 320 0 0 {name=Cdt model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 290 0 0 {name=l39 lab=c2}
 C {lab_pin.sym} 260 350 0 0 {name=l40 lab=dt}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 320 0 0 {name=Sc2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 320 0 0 {name=Sc2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 290 0 1 {name=l41 lab=dt}
 C {lab_pin.sym} 420 320 0 0 {name=l42 lab=gd}
 C {lab_pin.sym} 460 350 0 1 {name=l43 lab=vss}
@@ -132,7 +133,7 @@ C {lab_pin.sym} 460 320 0 1 {name=l44 lab=vss}
 C {sg13g2_pr/rppd.sym} 560 440 0 0 {name=Rdt w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 410 0 0 {name=l45 lab=dt}
 C {lab_pin.sym} 560 470 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/rppd.sym} 700 380 0 0 {name=Rgd1 w=0.5e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 380 0 0 {name=Rgd1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 350 0 0 {name=l47 lab=bias_off}
 C {lab_pin.sym} 700 410 0 0 {name=l48 lab=gd}
 C {sg13g2_pr/rppd.sym} 700 470 0 0 {name=Rgd2 w=0.5e-6 l=480e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
