@@ -19,3 +19,13 @@ XLc1 vc1 c1 lna_coil l={l_c1} srf={srf_c1}
 XLe2 e2 vss lna_coil l={l_e2} srf={srf_e2}
 XLc2 vc2 c2 lna_coil l={l_c2} srf={srf_c2}
 .ends lna
+
+* The core with its coils and without lna_mode, for the checks of the drawn core
+.subckt lna_alone rfin rfout iref1 iref2 vcc vss
+Xcore rfin lbp b1 e1 vc1 c1 e2 c2 vc2 rfout iref1 iref2 vcc vss lna_core
+XLb lbp b1 lna_coil l={l_b} srf={srf_b}
+XLe1 e1 vss lna_coil l={l_e1} srf={srf_e1}
+XLc1 vc1 c1 lna_coil l={l_c1} srf={srf_c1}
+XLe2 e2 vss lna_coil l={l_e2} srf={srf_e2}
+XLc2 vc2 c2 lna_coil l={l_c2} srf={srf_c2}
+.ends lna_alone
