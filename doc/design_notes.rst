@@ -321,9 +321,9 @@ The point chosen is W = 100 µm with Cin and Cout of 40 µm and Cdt of 18 µm.
 A Cdt of 11 µm gives about 0.5 dB more bypass S21, but then Q2's collector
 swings to 1.64 V at 0 dBm and 1.32 V at fast_cold (bypass_large bench), over
 the 1.6 V limit, because c2 follows rfout through C3. At 18 µm the peak is
-VCE_PEAK. A width of 120 µm gains 0.43 dB in bypass, and it adds about
+1.505 to 1.523 V (``signoff run signoff/lna.toml``, 2026-12-24). A width of 120 µm gains 0.43 dB in bypass, and it adds about
 20 fF to rfin and rfout in high gain, where the NF cost is already
-NF_COST_TT dB of its 0.1 dB budget at tt.
+0.074 dB of its 0.1 dB budget at tt.
 
 Thin-oxide limit
 ~~~~~~~~~~~~~~~~
@@ -341,17 +341,31 @@ ripples up to 14 mV above its setting with 0 dBm in bypass. Each divider
 returns to the other control pin (gd to byp_iso and Siso's gate to
 bias_off), so it carries current only in the mode that needs it and none in
 off. The largest voltage between two terminals of any MOS of lna_mode is
-MOS_PEAK (bypass_large bench at 1.32 V).
+1.307 V, Sc2's gate to drain at slow_hot, and at most 1.252 V in high gain at
+−22 dBm (bypass_large bench at 1.32 V, ``signoff run signoff/lna.toml``,
+2026-12-24).
 
 Cost in high gain
 ~~~~~~~~~~~~~~~~~
 
 The mode_cost bench holds two copies of the amplifier, one with lna_mode in
-high gain and one without, and reads S21 and NF of both at 5.25 GHz. COST_TABLE
+high gain and one without, and reads S21 and NF of both at 5.25 GHz. The figures below come from
+``signoff sim signoff/lna.toml mode_cost`` of 2026-12-24, extracted core with
+lna_mode from its schematic.
 
-lna_mode raises S21 in high gain by S21_GAIN_TT dB, because Cdt and Sc2's off
-capacitance on c2 shift the output match towards the band. The NF cost is
-mostly Sb1's off capacitance on b1 and the loss of the open path at rfin.
+==========  ==============  ===========  ===========  ===========  ===========
+Corner      S21 with        S21 alone    NF with      NF alone     NF cost
+            lna_mode (dB)   (dB)         lna_mode     (dB)         (dB)
+==========  ==============  ===========  ===========  ===========  ===========
+tt          17.410          17.140       1.652        1.578        0.074
+slow_hot    16.124          15.836       2.177        2.086        0.091
+slow_cold   17.236          16.927       1.460        1.399        0.061
+fast_cold   18.180          17.915       1.313        1.254        0.059
+==========  ==============  ===========  ===========  ===========  ===========
+
+
+lna_mode raises S21 in high gain by 0.27 dB at tt. Sc2's off capacitance on
+c2 is part of that, because the rise was 0.45 dB with Sc2 at 40 µm.
 
 Mode changes
 ~~~~~~~~~~~~
@@ -368,10 +382,24 @@ amplifier that is off. The settle figures also stop where the mode inputs
 move for the next request, for the same reason. The off current is taken from
 an operating point with rst_n held low at the end of the run, because in the
 transient each clock edge moves charge through the decoupling, and the charge
-of the last mode change still drains 200 ns later. MODES_TABLE
+of the last mode change still drains 200 ns later. The figures below come from
+``signoff run signoff/lna.toml`` of 2026-12-24, extracted core with lna_mode
+from its schematic and lna_ctrl on the kit's standard-cell SPICE.
 
-SETTLE is 16 cycles (200 ns). The slowest high-gain settling is HG_MAX at
-slow_cold, and 1.25 times that is HG_125, so 15 cycles would do. OFF_WAIT is 3
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+Corner      High-gain   Bypass      Ready       Closed      Bypass      Off
+            settle      settle      margin      biased      power       current
+            (ns)        (ns)        (ns)        (ns)        (mW)        (µA)
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+tt          134.1       52.3        10.4        0           0.662       0.005
+slow_hot    124.7       53.8        8.9         0                       0.001
+slow_cold   149.4       53.4        9.4         0                       0.001
+fast_cold   130.3       51.1        11.5        0                       0.027
+==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+
+SETTLE is 16 cycles (200 ns). The slowest high-gain settling is 149.4 ns at
+slow_cold, and 1.25 times that is 186.7 ns, so 15 cycles would do. OFF_WAIT is 3
 cycles (37.5 ns), where both stages fall under 1 % in 6 to 10 ns. Off waits
 OFF_WAIT cycles too before ready rises. In the first cut ready rose one cycle
 after an off request, before the stages had fallen under 1 %, and the modes

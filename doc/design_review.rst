@@ -310,7 +310,7 @@ Findings
        to body follows the channel, and the channel is lifted to 0.077 vcc in
        bypass alone. Every other gate is driven to 0.92 or 0.95 of its pin.
      - mos_limit row, bypass_large bench at 1.32 V at every corner
-       (MOS_WORST)
+       (1.307 V at worst, slow_hot)
    * - 34
      - Nothing resonates the grounded input coil in bypass, and c2 cannot be
        grounded at DC.
@@ -322,8 +322,8 @@ Findings
    * - 35
      - A large b1 switch spoils the high-gain match.
      - margin
-     - Sb1 is 80 µm (about 10 Ω). lna_mode costs NF_COST_TT dB of NF and gains
-       S21_GAIN_TT dB of S21 at tt against the core alone.
+     - Sb1 is 80 µm (about 10 Ω). lna_mode costs 0.074 dB of NF and gains
+       0.27 dB of S21 at tt against the core alone.
      - every locked row with lna_mode attached in high gain; the two budget
        rows of ``scripts/budget.tcl`` on the mode_cost bench
    * - 36
@@ -343,7 +343,7 @@ Findings
        gate to bias_off), so neither carries current in off. The off current
        counts the pins.
      - off_current row, taken from an operating point in reset with the pin
-       currents (OFF_WORST)
+       currents (0.027 µA at worst, fast_cold)
    * - 38
      - The isolated p-well's n-well sat straight on vcc. Its 0.57 pF to mid
        made vcc the bypass path's RF return, with vcc to rfout at -12.2 dB,

@@ -38,41 +38,45 @@ the lower edge.
 ## Results
 
 Every row of the specification is met on the schematic and on the extracted
-core with its lumped coils. The schematic column comes from
-`signoff sim signoff/lna.toml sp noise large supply power iip3 --schematic`,
-and the extracted column from `signoff run signoff/lna.toml`, both run on
-2026-12-24 with signoff 1.6c. Each cell gives the worst figure over the four
-corners with its corner, then the typical figure (tt, 1.2 V, 27 °C).
+core with its lumped coils, with lna_mode attached and held in high gain. The
+schematic column comes from
+`signoff sim signoff/lna.toml sp noise large supply power --schematic`, and
+the extracted column from `signoff run signoff/lna.toml`, both run on
+2026-12-24 with signoff 1.6c. lna_mode is simulated from its schematic in
+both. Each cell gives the worst figure over the four corners with its corner,
+then the typical figure (tt, 1.2 V, 27 °C).
 
 | row | limit | schematic, worst | schematic, tt | extracted, worst | extracted, tt |
 |---|---|---|---|---|---|
-| NF at 5.25 GHz | ≤ 3.5 dB | 1.94 dB, slow_hot | 1.49 dB | 2.09 dB, slow_hot | 1.58 dB |
-| S21, 5.15 to 5.35 GHz | ≥ 13 dB | 16.17 dB, slow_hot | 17.50 dB | 15.65 dB, slow_hot | 17.03 dB |
-| S11, 5.15 to 5.35 GHz | ≤ -10 dB | -13.36 dB, fast_cold | -15.71 dB | -12.31 dB, slow_hot | -15.78 dB |
-| gain drop at -22 dBm | ≤ 1 dB | 0.197 dB, slow_hot | 0.079 dB | 0.182 dB, slow_hot | 0.114 dB |
-| S21 drop from 1.32 V to 1.08 V | ≤ 1.5 dB | 0.151 dB, slow_hot | 0.120 dB | 0.172 dB, slow_hot | 0.143 dB |
+| NF at 5.25 GHz | ≤ 3.5 dB | 2.02 dB, slow_hot | 1.55 dB | 2.18 dB, slow_hot | 1.65 dB |
+| S21, 5.15 to 5.35 GHz | ≥ 13 dB | 16.46 dB, slow_hot | 17.77 dB | 15.94 dB, slow_hot | 17.31 dB |
+| S11, 5.15 to 5.35 GHz | ≤ -10 dB | -11.36 dB, fast_cold | -13.10 dB | -12.70 dB, slow_hot | -13.89 dB |
+| gain drop at -22 dBm | ≤ 1 dB | 0.308 dB, slow_hot | 0.224 dB | 0.277 dB, slow_hot | 0.203 dB |
+| S21 drop from 1.32 V to 1.08 V | ≤ 1.5 dB | 0.133 dB, slow_hot | 0.111 dB | 0.151 dB, slow_hot | 0.126 dB |
 | power | ≤ 10 mW | | 7.32 mW | | 7.32 mW |
-| largest \|vc - ve\| at 1.32 V and -22 dBm | ≤ 1.6 V | 1.493 V, fast_cold | 1.400 V | 1.480 V, fast_cold | 1.383 V |
-| K, 0.5 to 15 GHz | > 1 | 2.15, slow_cold | 2.27 | 2.31, slow_cold | 2.48 |
-| \|Δ\|, 0.5 to 15 GHz | < 1 | 0.832, slow_cold | 0.828 | 0.917, slow_hot | 0.911 |
-| S21 over 10 mismatch samples | ≥ 13 dB | | 17.32 dB | | 16.85 dB |
-| power over 10 mismatch samples | ≤ 10 mW | | 7.68 mW | | 7.71 mW |
-| NF on the extracted core (stretch) | ≤ 2.7 dB | | | 2.09 dB, slow_hot | 1.58 dB |
-| IIP3, tones at 5.20 and 5.25 GHz (stretch) | ≥ -10 dBm | -9.25 dBm, fast_cold | -8.48 dBm | -7.48 dBm, fast_cold | -6.60 dBm |
-| model gain against the transistors at -22 dBm | ≤ 0.5 dB | | | 0.097 dB, slow_cold | 0.095 dB |
+| largest \|vc - ve\| at 1.32 V and -22 dBm | ≤ 1.6 V | 1.518 V, fast_cold | 1.422 V | 1.498 V, fast_cold | 1.400 V |
+| K, 0.5 to 15 GHz | > 1 | 2.07, slow_cold | 2.20 | 2.30, slow_cold | 2.46 |
+| \|Δ\|, 0.5 to 15 GHz | < 1 | 0.830, slow_cold | 0.825 | 0.884, slow_cold | 0.884 |
+| S21 over 10 mismatch samples | ≥ 13 dB | | | | 17.13 dB |
+| power over 10 mismatch samples | ≤ 10 mW | | | | 7.71 mW |
+| NF on the extracted core (stretch) | ≤ 2.7 dB | | | 2.18 dB, slow_hot | 1.65 dB |
+| IIP3, tones at 5.20 and 5.25 GHz (stretch) | ≥ -10 dBm | | | -7.34 dBm, fast_cold | -6.48 dBm |
+| model gain against the transistors at -22 dBm | ≤ 0.5 dB | | | 0.018 dB, slow_hot | 0.007 dB |
 
 The last row compares the behavioural model with the extracted core.
 
-`signoff run signoff/lna.toml` gives SIGNOFF PASS, with the faults le1_unit
-and bias2_ratio caught. `signoff run signoff/lna_core.toml` gives SIGNOFF
-PASS: DRC clean, LVS matched, K of at least 2.31 on the extracted core with
-the coils, and the pins_swapped fault caught. The datasheet,
-`doc/datasheet.rst`, gives every figure against supply and corner.
+`signoff run signoff/lna.toml` gives SIGNOFF OPEN: every row that is built is
+met, the five rows of the control logic's bench, reset test and flow stand
+open in `signoff/pending` as not built yet, and the faults le1_unit,
+bias2_ratio and iso_swapped are caught. `signoff run signoff/lna_core.toml`
+gives SIGNOFF PASS: DRC clean, LVS matched, K of at least 2.31 on the
+extracted core alone with the coils, and the pins_swapped fault caught. The
+datasheet, `doc/datasheet.rst`, gives every figure against supply and corner.
 
-The gain peaks in band, at 4.91 to 5.26 GHz over the corners, and S21 at
-2.45 GHz is at least 17.1 dB under the in-band minimum (extracted, `make
-budget`). The amplifier's own optimum source reflection at rfin is 0.17 at
-17° at tt and 0.10 at -10° at slow_hot (extracted, sp bench), so a 50 Ω
+The gain peaks in band, at 4.97 to 5.30 GHz over the corners, and S21 at
+2.45 GHz is at least 17.6 dB under the in-band minimum (extracted, `make
+budget`). The amplifier's own optimum source reflection at rfin is 0.13 at
+43° at tt and 0.05 at 18° at slow_hot (extracted, sp bench), so a 50 Ω
 source is close to its noise match.
 
 ## Behavioural model
@@ -84,9 +88,9 @@ model bench (`model` in `signoff/lna.toml`) fits G, k3 and the noise density
 on the extracted core at each corner and writes them as an instance line,
 `build/signoff/lna/spec/model/CORNER/lna_model_parameters.sv`. It then runs
 the model in Icarus and holds it against the transistors. On the extracted
-core the model's gain at -22 dBm is within 0.071 to 0.097 dB of the
-transistors' and its NF with a noisy 290 K input within 0.010 to 0.015 dB
-(`signoff run signoff/lna.toml`, 2026-12-24). The cubic term under-predicts
+core with lna_mode in high gain the model's gain at -22 dBm is within 0.003
+to 0.018 dB of the transistors' and its NF with a noisy 290 K input within
+0.012 to 0.016 dB (`signoff run signoff/lna.toml`, 2026-12-24). The cubic term under-predicts
 compression above -28 dBm, so the model is optimistic above -22 dBm. The
 datasheet gives the parameters of every corner. `model/lna_model_tb.sv` is
 its self-checking testbench, run by `make test`.
@@ -142,13 +146,48 @@ vcc, every edge of its cells kicked the collector currents by up to 10 % for
 about a nanosecond through the bond wire. `make ctrl` synthesises lna_ctrl
 with Yosys onto the kit's sg13g2 cells (typical Liberty) into
 `build/ctrl/lna_ctrl.v` and types it onto the cells' SPICE subcircuits by pin
-name into `build/ctrl/lna_ctrl.spice` (`scripts/ctrl_spice.tcl`). MAKE_CTRL
+name into `build/ctrl/lna_ctrl.spice` (`scripts/ctrl_spice.tcl`). With SETTLE
+of 16 and OFF_WAIT of 3 it maps onto 48 cells of 967 µm² (`make ctrl`,
+2026-12-24). The logic's own bench, reset test and OpenROAD flow are not
+built yet, and their five locked rows stand open in `signoff/pending`.
 
 The references must be stopped or gated by you only if you want the last
 0.5 mW of bypass and off: lna_mode sinks both reference currents to vss
 while the bias is off, so they flow in off and bypass.
 
-GAIN_RESULTS
+### Results of the gain step
+
+Every mode row is met at every corner on the extracted core with lna_mode
+from its schematic (`signoff run signoff/lna.toml`, 2026-12-24). The peaks
+are taken at 1.32 V, and the other bypass figures at the corner's own supply.
+
+| row | limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| bypass S21, 5.15 to 5.35 GHz | ≥ -8 dB | -5.40 dB | -6.72 dB | -6.18 dB | -4.86 dB |
+| step, S21 in high gain less bypass at 5.25 GHz | ≥ 18 dB | 22.67 dB | 22.68 dB | 23.27 dB | 22.88 dB |
+| bypass S11, 5.15 to 5.35 GHz | ≤ -10 dB | -19.56 dB | -17.55 dB | -18.50 dB | -19.04 dB |
+| off S21, 5.15 to 5.35 GHz | ≤ -20 dB | -44.86 dB | -41.40 dB | -43.55 dB | -47.45 dB |
+| bypass gain drop at 0 dBm | ≤ 1 dB | 0.043 dB | 0.126 dB | 0.130 dB | 0.013 dB |
+| bypass IIP3 | ≥ +10 dBm | 22.1 dBm | 17.1 dBm | 16.8 dBm | 27.1 dBm |
+| largest \|vc - ve\| in bypass at 0 dBm | ≤ 1.6 V | 1.512 V | 1.505 V | 1.509 V | 1.523 V |
+| largest voltage across a MOS of lna_mode | ≤ 1.32 V | 1.295 V | 1.307 V | 1.296 V | 1.288 V |
+| high-gain settling | ≤ 400 ns | 134.1 ns | 124.7 ns | 149.4 ns | 130.3 ns |
+| bypass settling | ≤ 100 ns | 52.3 ns | 53.8 ns | 53.4 ns | 51.1 ns |
+| ready margin | ≥ 0 | 10.4 ns | 8.9 ns | 9.4 ns | 11.5 ns |
+| path closed across a biased amplifier | 0 | 0 | 0 | 0 | 0 |
+| bypass power, references included | ≤ 1.0 mW | 0.662 mW | | | |
+| own vcc current in off, references aside | ≤ 1 µA | 0.005 µA | 0.001 µA | 0.001 µA | 0.027 µA |
+
+In high gain lna_mode costs 0.074 dB of NF and adds 0.27 dB of S21 at tt
+against the core alone (mode_cost bench, held by `make budget` to 0.1 dB and
+0.3 dB). The bypass NF is close to the path's loss, 4.86 dB at tt and 3.82 to 6.84 dB
+over the corners (bypass bench,
+printed and not held). The collector currents are judged on their mean over
+one clock period, because every edge of the logic kicks them through the
+shared supply for about a nanosecond, and the off current is taken from an
+operating point in reset. `doc/design_notes.rst` gives the bypass sweep, the
+cost in high gain and the simulator's stall at fast_cold and tt, with the
+settings that run every corner through.
 
 ## Ports
 
@@ -238,11 +277,14 @@ reason, and it is not a sign-off.
 ## What is open
 
 `signoff/pending` lists every figure not yet met, and CI prints it. Every row
-of the specification is met, and two budgets of the plan are out of reach
-after three recorded attempts each, while every row they serve is met. Ctot at
-Q1's base is 1.18 to 1.44 pF against 0.7 to 0.9 pF, because 60 emitters bring
-more Cπ and Miller capacitance. μ is 1.074 at 15 GHz at tt against 1.1,
-because the pad capacitance makes the output nearly lossless there.
+of the specification and every mode row is met. The five locked rows of the
+control logic (its bench around the model, its reset test, setup and hold
+slack and routing) are open because their bench and flow are not built yet.
+Two budgets of the plan are out of reach after three recorded attempts each,
+while every row they serve is met. Ctot at Q1's base is 1.18 to 1.42 pF
+against 0.7 to 0.9 pF, because 60 emitters bring more Cπ and Miller
+capacitance. μ is 1.060 at 15 GHz at tt against 1.1 (1.074 for the core
+alone), because the pad capacitance makes the output nearly lossless there.
 `doc/design_notes.rst` gives the attempts and the crossing-corner results.
 
 ## Layout of the repository
