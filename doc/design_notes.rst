@@ -447,6 +447,50 @@ The cause inside the device model was not found, so a change to the deck or
 to the netlists can bring the stall back at another edge, and the bench must
 then be run again at every corner before it is committed.
 
+Coil self-resonance
+-------------------
+
+The specification allows any coil self-resonance above 10 GHz. ``make coils``
+(``scripts/coils.tcl``) runs the sp bench at every corner with each coil and
+each pair at 10.5 GHz and with all five at 10.5 and at 12 GHz, and prints the
+lowest K and the highest S11 from 0.5 to 15 GHz. The table gives the lowest K
+over the four corners of each case, for the core alone with its coils
+(``tclsh scripts/coils.tcl signoff/lna_core.toml``, the sp bench of
+``signoff/lna_core.toml``) and for the amplifier as used, with lna_mode held
+in high gain (``make coils``). Both ran on the extracted core on 2026-12-24,
+in 55 to 58 s each.
+
+===========  ==========  ============
+Coils at     K, core     K, with
+10.5 GHz     alone       lna_mode
+===========  ==========  ============
+Lb           1.49        2.40        
+Le1          2.15        2.26        
+Lc1          2.45        2.33        
+Le2          1.29        2.33        
+Lc2          2.42        2.33        
+Lb+Le1       −0.56       2.37        
+Lb+Lc1       1.32        2.40        
+Lb+Le2       −0.80       2.32        
+Lb+Lc2       1.61        2.42        
+Le1+Lc1      2.33        2.29        
+Le1+Le2      2.22        2.28        
+Le1+Lc2      2.22        2.29        
+Lc1+Le2      2.47        2.34        
+Lc1+Lc2      2.51        2.35        
+Le2+Lc2      1.52        2.35        
+all five     −2.61       2.40        
+all at 12    2.48        2.36        
+===========  ==========  ============
+
+With the core alone, Lb with Le1 or with Le2 at 10.5 GHz, and all five at
+10.5 GHz, take K under 1, with S11 up to +0.07 dB at 15 GHz. With lna_mode
+attached every case keeps K of at least 2.26, so no damping network was added
+and the drawn core is unchanged. lna_mode's loading of rfin, b1 and c2 in high
+gain is the only difference between the two runs, so lna_mode must stay
+attached. The datasheet states
+the coils' requirement as any self-resonance above 10 GHz.
+
 Design failures
 ---------------
 

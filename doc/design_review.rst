@@ -281,7 +281,10 @@ Findings
        stable over that range. Lb with Le2 at 10.5 GHz gave K of -0.61 to
        -0.80 on the core alone.
      - major
-     - COILS_FIX
+     - With lna_mode attached in high gain, every coil and every pair at
+       10.5 GHz and all five at 10.5 and 12 GHz keep K of at least 2.26 at
+       every corner, so no damping was added. The coils' requirement is any
+       self-resonance above 10 GHz, with lna_mode attached.
      - ``make coils``, recorded in the design notes
    * - 31
      - The measurement package was one file of 1,400 lines.

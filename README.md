@@ -205,9 +205,11 @@ settings that run every corner through.
 | c2, vc2 | coil | Lc2, from the dropped supply vc2 to Q2's collector |
 
 The coils are not part of the core. Each must show its inductance with a Q of
-10 at 5.25 GHz and must self-resonate at 16 GHz or above. Above its
-self-resonance Le1 turns capacitive and the input turns active between 11 and
-15 GHz. The bias copies the DC resistance of Le1 and Le2 under the replicas,
+10 at 5.25 GHz and self-resonate above 10 GHz. With lna_mode attached the
+amplifier stays stable with any one coil or any pair at 10.5 GHz and with all
+five at 10.5 or 12 GHz, with K of at least 2.26 at every corner (`make coils`,
+extracted core, 2026-12-24). The core alone is not, with K down to -2.61 when
+all five resonate at 10.5 GHz, so lna_mode must stay attached. The bias copies the DC resistance of Le1 and Le2 under the replicas,
 so those two coils must have the DC resistance given below. A coil with less
 raises its stage's current. The mirror deck of the design review (case 25) puts
 Q1 at 2.68 to 2.88 mA with a coil of 0.01 Ω.
