@@ -8,8 +8,8 @@ T {LNA gain-step switches} -160 -560 0 0 0.5 0.5 {}
 T {bypass path} -160 -480 0 0 0.35 0.35 {}
 T {DC block, tunes the
 bypass input match} -40 -420 0 0 0.25 0.25 {}
-T {100 um, ~12 ohm at slow_hot,
-Ron sets bypass loss} 140 -420 0 0 0.25 0.25 {}
+T {100 um, from the bypass sweep,
+Ron sets the bypass loss} 140 -420 0 0 0.25 0.25 {}
 T {body on mid in an isolated
 p-well, so gate to body
 stays under 1.32 V at 0 dBm,
@@ -39,7 +39,7 @@ T {gd is 0.92 vcc in bypass to hold
 gate to drain under 1.32 V with RF
 on b1 and dt, divider idle in off} 700 260 0 0 0.25 0.25 {}
 T {mirror stops} -160 560 0 0 0.35 0.35 {}
-T {10 um, sink 0.25 mA at ~30 mV} -40 620 0 0 0.25 0.25 {}
+T {10 um, sink 0.25 mA at about 20 mV} -40 620 0 0 0.25 0.25 {}
 T {wire load estimates} 420 560 0 0 0.35 0.35 {}
 T {sequencer rail} 1000 200 0 0 0.35 0.35 {}
 T {~50 ohm and ~2 pF, the cells'
