@@ -191,6 +191,15 @@ near 0.3 V and the gain drop at that corner is only 0.04 dB, so no change
 was made. The cold fast crossing at 1.08 V, the one the plan names, gives
 0.532 V.
 
+With lna_mode attached in high gain, the sp, large and bypass benches were
+run again at the same four crossings (``signoff sim crossings/lna.toml sp
+large bypass``, extracted core and lna_mode's schematic, 2026-12-24). Every
+row holds there. In high gain S21 is at least 16.24 dB, S11 at most
+−11.95 dB, K at least 2.33, the gain drop at most 0.209 dB and the largest
+VCE at 1.32 V 1.498 V. In bypass S21 is at least −6.39 dB, S11 at most
+−18.21 dB, the step at least 21.88 dB and S21 in off at most −43.75 dB. The
+modes bench was not run at the crossings.
+
 Mismatch
 --------
 

@@ -13,8 +13,11 @@ lna_mode that the plan does not describe (the isolated p-well, the channel
 reference, the gate dividers, the output detune and the mirror stops) were
 read by one more reviewer given only the plan and the change, who worked
 cases through them by hand and with small decks of their own on the
-schematic leaves. That gave cases 37 to 41. Every finding below changed the
-design or the plan, or is carried as an open row, and no limit was eased.
+schematic leaves. That gave cases 37 to 41. The sequencer's rail filter and
+the narrower output detune switch, which came after that reading, were read
+the same way by one more reviewer, which gave cases 42 and 43. Every finding
+below changed the design or the plan, or is carried as an open row, and no
+limit was eased.
 
 Findings
 --------
@@ -376,3 +379,25 @@ Findings
      - cosmetic
      - None, the gain drop stays far under 1 dB.
      - compression row of the large bench
+   * - 42
+     - Any divider between bias_off and byp_iso leaves gd at 0.077 of the
+       rail in high gain, 0.101 V at 1.32 V, where the plan has it at zero.
+       At fast_hot Sb1 then leaks 5.3 µA from b1, each mirror stop 0.67 µA,
+       and Sc2 conducts 265 µA on a -0.3 V swing of dt.
+     - margin
+     - None yet. Every high-gain row is met at every corner with it, with a
+       gain drop of 0.277 dB at worst at -22 dBm. A true zero needs a
+       pull-down on gd driven by a registered output of its own, which the
+       next revision of lna_mode can take.
+     - compression and breakdown rows of the large bench, also at the
+       crossing corners with lna_mode (0.209 dB at worst)
+   * - 43
+     - The sequencer's rail through Rctrl (about 50 Ω) and Cctrl (about
+       2 pF) was checked for its high level, droop, timing, start-up and
+       drawability.
+     - none
+     - It holds. With every flop and output switching at once the rail falls
+       to 1.007 V on an edge at 1.08 V and recovers in about 0.1 ns.
+       Clock-to-Q at the slow library rises from 391 to 445 ps, and the rsil
+       and the MIM pass the kit's width and area rules.
+     - the reviewer's stress deck; the modes bench at every corner
