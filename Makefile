@@ -46,7 +46,7 @@ budget: netlist layout ctrl
 
 # Run the short benches once at the crossing corners, outside CI
 crossings: netlist layout
-	signoff sim crossings/lna.toml sp noise large supply power --samples 0 \
+	signoff sim crossings/lna.toml sp noise large supply power bypass --samples 0 \
 	  --corner fast_hot_low,fast_cold_low,slow_fast_passives,fast_slow_passives
 
 # Sweep the bypass path's sizes at slow_hot, outside CI
