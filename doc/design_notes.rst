@@ -497,8 +497,152 @@ With the core alone, Lb with Le1 or with Le2 at 10.5 GHz, and all five at
 attached every case keeps K of at least 2.26, so no damping network was added
 and the drawn core is unchanged. lna_mode's loading of rfin, b1 and c2 in high
 gain is the only difference between the two runs, so lna_mode must stay
-attached. The datasheet states
-the coils' requirement as any self-resonance above 10 GHz.
+attached. The next section traces the damping to Sa's off capacitance at rfin,
+returned to vss through Siso's on-resistance, and sizes an R-C at rfin that
+would hold the input without it. The datasheet states the coils' requirement
+as any self-resonance above 10 GHz.
+
+The lumped coil shrinks its loss resistor with the square of its shrink
+factor, so a coil moved to a lower self-resonance also has less DC
+resistance, for example Le2 at 10 GHz about 1.09 Ω in place of 1.65 Ω. The
+sweep therefore moves the bias of stage 2 a little as well, and a real coil
+of that self-resonance with the specified DC resistance was not run.
+
+Coil self-resonance and input damping
+-------------------------------------
+
+Above its self-resonance a coil is a capacitor. Lb then no longer puts its
+loss in series with the source, and a capacitive Le1 or Le2 gives its
+transistor's base a negative resistance, so the input can turn active near
+15 GHz. This section looks at where the input's damping comes from, and at a
+damping network that does not depend on lna_mode. Every figure in it comes
+from the sp or noise bench on the extracted core with lumped coils, with
+lna_mode from its schematic and held in high gain.
+
+``make coils`` (see `Coil self-resonance`_) was run again on the amplifier as
+it stands. Its 68 runs took 72 s and gave K of at least 2.256 (Le1 alone at
+slow_cold), \|Δ\| of at most 0.92, and a highest \|S11\| from 0.5 to 15 GHz
+of −0.44 to −0.22 dB in every case. A failed run or a missing figure stops
+the script with exit status 1. You can sweep another configuration with
+``tclsh scripts/coils.tcl CONFIG FOLDER``.
+
+Stray damping in lna_mode
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs below use copies of the configuration under
+``build/coils/NAME/lna.toml``. Each holds the sp and noise benches, whose
+decks include a copy of ``spice/lna.spice`` with the network under test, and
+a copy of lna_mode's schematic netlist.
+
+In high gain lna_mode holds its series switch Sa off and grounds the path's
+middle through Siso. Sa's off capacitance, seen at rfin through Cin, returns
+to vss through Siso's on-resistance, which makes a series R-C at rfin. That
+is what now keeps the input damped. Call w1 the case with Lb, Lc1 and Le2 at
+10 GHz and Le1 at 12.5 GHz. At w1 K is 2.43 at worst with lna_mode as it
+stands (``build/coils/f_a0_none``). On copies of the lna_mode netlist from
+before its vdd_ctrl pin (``build/coils/modeab``), w1 gives K of −3.25 at
+slow_hot with Siso replaced by a short, and −1.21 with the isolation well
+tied straight to vcc as it first was (see `Isolated well on vcc`_), where the
+well capacitance bypasses Siso.
+
+The grid below sets Lb and Le1 to 10, 11, 12.5, 14 and 16 GHz, Le2 to 10,
+11, 12.5 and 16 GHz, Lc1 to 10, 12.5 and 16 GHz and Lc2 to 10 and 16 GHz,
+which is 2400 runs over the four corners. Without a network it gives K of at
+least 1.49 and \|Δ\| of at most 0.94, with the lowest K at slow_cold where
+Lb and Le2 are at 10 GHz (``build/coils/f_a0_none``). Above the specified
+range the input still turns active. A copy of the sp bench swept to 25 GHz
+puts K below 1 from 17.89 GHz with all five coils at 10 GHz and from
+18.29 GHz at w1.
+
+Damping network
+~~~~~~~~~~~~~~~
+
+The amplifier's stability should not rest on the parasitics of a switch, so
+a damping network was sized on the copy with the isolation well tied to vcc,
+where the input is undamped. There the grid gives K below 1 in 188 of the
+2400 runs and K of −1.24 at worst (w1 with Lc2 also at 10 GHz, slow_hot,
+``build/coils/w_a0_none``). One run of that grid (tt, Le1 at 12.5 GHz, Le2 at
+11 GHz) reads 7.8 dB of in-band S21. Its operating point puts vcc at
+1.2023 V, above the 1.2 V supply, where Le2 at 10.9 and 11.1 GHz gives
+1.1988 V, so it is taken as an operating point that went astray. It was not
+traced further.
+
+Each attempt was run at every corner in three coil cases (w1, all five at
+10 GHz, and Lb with Le2 at 10 GHz) and is a kit rsil in series with a kit
+cap_cmim to vss. R and C are the kit's values at tt. The cost is the change
+against the same copy without a network and with 16 GHz coils, at tt and then
+slow_hot. That copy gives NF of 1.6474 and 2.1684 dB, in-band S21 of at least
+17.484 and 16.041 dB, and S11 of at most −13.737 and −12.964 dB.
+
+=======  ============  =======  ======  ======================  ================  ==============  ================
+Network  R, C          Worst K  \|Δ\|   Case, corner            NF (dB)           S21 min (dB)    S11 max (dB)
+=======  ============  =======  ======  ======================  ================  ==============  ================
+none                   −1.2102  0.9356  w1, slow_hot
+b1       98 Ω, 55 fF   1.4432   0.9474  all five, slow_cold     +0.1924, +0.3158  −0.399, −0.440  −11.842, −10.956
+c1       98 Ω, 183 fF  −1.102   0.9394  w1, slow_hot            +0.1655, +0.2793  −0.987, −1.233  −20.58, −16.885
+rfout    50 Ω, 183 fF  −1.8989  0.8245  w1, slow_hot            +0.0046, +0.0120  −0.096, −0.403  −14.293, −13.597
+rfin     74 Ω, 30 fF   2.2435   0.8856  Lb and Le2, fast_cold   +0.0290, +0.0345  +0.001, +0.020  −13.65, −13.483
+=======  ============  =======  ======  ======================  ================  ==============  ================
+
+Loss at b1 damps the base where the negative resistance arises, but every
+bit of conductance there adds to NF. Loss at c1 and at rfout leaves \|S11\|
+at 1.0 near 15 GHz. At rfin the input admittance at w1 and slow_hot is
+−0.013 + 15.1j mS at 15 GHz without a network, almost no conductance behind a
+large susceptance, so a fraction of a millisiemens is enough. With the rfin
+network it is 0.88 + 18.0j mS and \|S11\| is 0.953. The R-C's conductance
+rises with the square of frequency, so at 5.25 GHz it is about an eighth of
+its value at 15 GHz.
+
+The chosen network, as SPICE lines with the core's port names, is not placed
+in any schematic yet::
+
+   XRdamp rfin ndamp vss rsil w=1e-6 l=9.5e-6 m=1 b=0
+   XCdamp ndamp vss cap_cmim w=4.4e-6 l=4.4e-6 m=1
+
+Rdamp is 74 Ω at tt (65 to 83 Ω over the resistor corners) and Cdamp 29.7 fF
+(26.8 to 32.7 fF), from an AC run of the two devices. The series corner lies
+near 72 GHz, so below 15 GHz the branch is a capacitor with a small loss.
+Cdamp sets most of the conductance at 15 GHz. With Rdamp at 9.5 µm, a side of
+3.6 µm gives K of 1.505 in the Lb and Le2 case at fast_cold, 4.4 µm gives 2.24
+for 0.029 dB of NF at tt, and 6 µm gives 2.56 for 0.080 dB. At a 4.4 µm side,
+Rdamp of 3, 6, 9.5 and 13 µm gives K of 1.405, 1.80, 2.24 and 2.50, while NF
+rises by 0.018 to 0.035 dB (``build/coils/w_size``). Cdamp's bottom plate
+goes to vss, so its parasitic capacitance to the substrate is shorted.
+
+With the network the grid gives K of at least 1.45 and \|Δ\| of at most 0.94
+on the copy with the isolation well tied to vcc (``build/coils/w_a4_rfin``),
+and K of at least 1.71 and \|Δ\| of at most 0.92 on the amplifier as it stands
+(``build/coils/f_a4_rfin``). The lowest K is then at Le2 alone at 10 GHz, a
+dip near 11.2 GHz at fast_cold that the network lifts only from 1.38 to 1.45
+on the first and from 1.648 to 1.715 on the second. ``scripts/coils.tcl`` on
+``build/coils/f_a4_rfin/lna.toml`` gives K of at least 2.288 in every case of
+``make coils``, and the same sweep to 25 GHz keeps K above 1.80 at w1 and
+with all five coils at 10 GHz.
+
+The table gives the network's cost on the amplifier as it stands, against the
+same copy without a network and with 16 GHz coils (``build/coils/f_a4_rfin``
+and ``build/coils/f_a0_none``). Every row of the specification's limits holds
+at every corner.
+
+==========  ================  ================  =================  ======  ======
+Corner      NF (dB)           S21 min (dB)      S11 max (dB)       K       \|Δ\|
+==========  ================  ================  =================  ======  ======
+tt          1.6813 (+0.0290)  17.314 (+0.005)   −13.898 (−0.003)   2.4925  0.8482
+slow_hot    2.2114 (+0.0345)  15.959 (+0.023)   −13.323 (−0.618)   2.689   0.8281
+slow_cold   1.485 (+0.0254)   17.076 (+0.018)   −15.079 (−0.516)   2.3329  0.8443
+fast_cold   1.3361 (+0.0235)  18.087 (−0.033)   −12.752 (+0.485)   2.3952  0.8605
+==========  ================  ================  =================  ======  ======
+
+Self-resonance limits without the network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+If the network is left out, the coils need the self-resonances below on the
+amplifier as it stands, from sweeps of one parameter at a time at every
+corner (``build/coils/f_a0_none``). With the other four coils at 16 GHz, Le1
+holds K above 1 from 9.0 GHz (0.605 at 8.75 GHz) and Le2 from 9.75 GHz (0.57
+at 9.5 GHz). Lb, Lc1 and Lc2 hold it down to 6 GHz, the lowest value run.
+With all five equal, K stays above 1 from 9.5 GHz (0.89 at 9.25 GHz). These
+limits hold only while lna_mode keeps its stray damping at rfin.
 
 Design failures
 ---------------

@@ -286,8 +286,12 @@ Findings
      - major
      - With lna_mode attached in high gain, every coil and every pair at
        10.5 GHz and all five at 10.5 and 12 GHz keep K of at least 2.26 at
-       every corner, so no damping was added. The coils' requirement is any
-       self-resonance above 10 GHz, with lna_mode attached.
+       every corner, so no damping was added. The damping comes from Sa's
+       off capacitance at rfin returned through Siso's on-resistance. An R-C
+       of 74 Ω and 30 fF from rfin to vss, which costs 0.029 dB of NF at tt,
+       holds the input without it and is kept in the design notes, not
+       placed. The coils' requirement is any self-resonance above 10 GHz,
+       with lna_mode attached.
      - ``make coils``, recorded in the design notes
    * - 31
      - The measurement package was one file of 1,400 lines.
