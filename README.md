@@ -209,7 +209,10 @@ The coils are not part of the core. Each must show its inductance with a Q of
 amplifier stays stable with any one coil or any pair at 10.5 GHz and with all
 five at 10.5 or 12 GHz, with K of at least 2.26 at every corner (`make coils`,
 extracted core, 2026-12-24). The core alone is not, with K down to -2.61 when
-all five resonate at 10.5 GHz, so lna_mode must stay attached. The bias copies the DC resistance of Le1 and Le2 under the replicas,
+all five resonate at 10.5 GHz, so lna_mode must stay attached. The damping
+comes from Sa's off capacitance at rfin, returned to vss through Siso's
+on-resistance, so a change to Siso or to the isolated well's feed must be
+checked with `make coils`. The bias copies the DC resistance of Le1 and Le2 under the replicas,
 so those two coils must have the DC resistance given below. A coil with less
 raises its stage's current. The mirror deck of the design review (case 25) puts
 Q1 at 2.68 to 2.88 mA with a coil of 0.01 Ω.
