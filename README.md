@@ -126,7 +126,7 @@ cycles after the bias turns off in off.
 
 | parameter | value | reason |
 |---|---|---|
-| SETTLE | 16 cycles, 200 ns | 1.25 times the slowest high-gain settling, 148 ns at slow_cold |
+| SETTLE | 16 cycles, 200 ns | at least 1.25 times the slowest high-gain settling, 149.4 ns at slow_cold |
 | OFF_WAIT | 3 cycles, 37.5 ns | both stages fall under 1 % of their current in 6 to 10 ns |
 
 | port | block | direction | meaning |
@@ -141,9 +141,10 @@ cycles after the bias turns off in off.
 | bias_off, byp_on, byp_iso | lna_ctrl | output | registered, straight to lna_mode's pins |
 | ready | lna_ctrl | output | the requested mode has settled |
 
-The sequencer takes its rail from vdd_ctrl rather than from vcc itself. On
-vcc, every edge of its cells kicked the collector currents by up to 10 % for
-about a nanosecond through the bond wire. `make ctrl` synthesises lna_ctrl
+The sequencer takes its rail from vdd_ctrl rather than from vcc itself, so
+that its cells' edge currents come from Cctrl and not through the bond wire.
+In the first runs, with the cells on vcc, every edge kicked the collector
+currents by up to 10 % for about a nanosecond. `make ctrl` synthesises lna_ctrl
 with Yosys onto the kit's sg13g2 cells (typical Liberty) into
 `build/ctrl/lna_ctrl.v` and types it onto the cells' SPICE subcircuits by pin
 name into `build/ctrl/lna_ctrl.spice` (`scripts/ctrl_spice.tcl`). With SETTLE
@@ -151,9 +152,9 @@ of 16 and OFF_WAIT of 3 it maps onto 48 cells of 967 µm² (`make ctrl`,
 2026-12-24). The logic's own bench, reset test and OpenROAD flow are not
 built yet, and their five locked rows stand open in `signoff/pending`.
 
-The references must be stopped or gated by you only if you want the last
-0.5 mW of bypass and off: lna_mode sinks both reference currents to vss
-while the bias is off, so they flow in off and bypass.
+lna_mode sinks both reference currents to vss while the bias is off, so they
+still flow in off and bypass. Gate them at their source if you need those
+0.5 mW back.
 
 ### Results of the gain step
 
