@@ -36,17 +36,37 @@ test typing-known "a small netlist gives its known subcircuit" -body {
     list $status [expr {[slurp $output] eq [slurp [file join $cases good.spice]]}]
 } -result {0 1}
 
-foreach {name case message} {
-    unknown-cell unknown_cell.v "*line 31: cell sg13g2_inv_3 of instance _5_ is not in *sg13g2_stdcell.spice"
-    wrong-pin wrong_pin.v "*line 31: cell sg13g2_inv_1 has no pin Z (instance _5_)"
-    garbled garbled.v "*line 31: cannot parse '%% 0x1f'"
-    open-input unconnected_input.v "*line 30: input B of instance _4_ (sg13g2_and2_1) is unconnected"
-    undriven undriven.v "*line 23: net _0_ at input D of instance _3_ has no driver"
+# Spoil one line of the good netlist, which must hold that line exactly once
+proc spoiled_netlist {name from to} {
+    global cases scratch
+    set text [slurp [file join $cases good.v]]
+    set first [string first $from $text]
+    if {$first < 0 || $first != [string last $from $text]} {
+        error "good.v does not hold '$from' exactly once"
+    }
+    set path [file join $scratch $name.v]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $from $to] $text]
+    close $handle
+    return $path
+}
+
+foreach {name from to message} {
+    unknown-cell "sg13g2_inv_1 _5_" "sg13g2_inv_3 _5_"
+        "*line 31: cell sg13g2_inv_3 of instance _5_ is not in *sg13g2_stdcell.spice"
+    wrong-pin ".Y(_1_)" ".Z(_1_)"
+        "*line 31: cell sg13g2_inv_1 has no pin Z (instance _5_)"
+    garbled "(.A(bus[1]), .Y(_1_));" "(.A(bus[1]) .Y(_1_)) %% 0x1f"
+        "*line 31: cannot parse '%% 0x1f'"
+    open-input ".B(1'b1)" ".B()"
+        "*line 30: input B of instance _4_ (sg13g2_and2_1) is unconnected"
+    undriven ".Y(_0_)" ".Y()"
+        "*line 23: net _0_ at input D of instance _3_ has no driver"
 } {
-    test typing-$name "the typing script refuses $case" -body {
+    test typing-$name "the typing script refuses good.v with '$from' spoiled to '$to'" -body {
         set output [file join $scratch refused.spice]
         file delete $output
-        lassign [type_netlist tests/cases/ctrl/$case $output] status text
+        lassign [type_netlist [spoiled_netlist $name $from $to] $output] status text
         list $status [string match $message $text] [file exists $output]
     } -result {1 1 0}
 }
