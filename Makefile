@@ -1,7 +1,7 @@
 # LNA build and checks
 
 BENCHES := sp noise large supply power iip3 budget bypass bypass_large mode_cost modes
-CONFIGS := signoff/lna_core.toml signoff/lna.toml
+CONFIGS := signoff/lna_core.toml signoff/lna_mode.toml signoff/lna.toml
 
 .PHONY: all netlist layout layout-png results gopt budget crossings test check clean bypass-sweep
 
@@ -11,7 +11,8 @@ all: results
 netlist:
 	bash scripts/netlist.sh
 
-# Draw the core: kit transistors, Magic, then EXTBlock on rppd
+# Draw the core and lna_mode: kit transistors, Magic, then EXTBlock on rppd
+# lna_mode's isolbox is beyond Magic's extraction, so its netlist is the project's
 layout:
 	mkdir -p build/gds
 	for nx in 1 8 10; do \
@@ -24,10 +25,30 @@ layout:
 	@test -s build/gds/lna_core_magic.gds || { tail -20 build/gds/magic.log; echo "magic wrote no layout"; exit 1; }
 	@grep -i "^error" build/gds/magic.log && { echo "magic reported errors, see build/gds/magic.log"; exit 1; } || true
 	$$PYTHON_EXE scripts/add_extblock.py build/gds/lna_core_magic.gds build/gds/lna_core.gds
+	for ng in 2 4 16 20; do \
+	  PCELL=nmos NAME=nmos_ng$$ng OUT=build/gds/nmos_ng$$ng.gds PARAMS="w=$$((5 * ng))u l=0.13u ng=$$ng" \
+	    $$PYTHON_EXE scripts/make_mos.py || exit 1; \
+	done
+	PCELL=isolbox NAME=isolbox_30 OUT=build/gds/isolbox_30.gds PARAMS="w=30u l=30u cont_ring=O" \
+	  $$PYTHON_EXE scripts/make_mos.py
+	rm -f build/gds/lna_mode_magic.gds build/gds/lna_mode.gds
+	CELL_DIR=build/gds LAYOUT_OUT=build/gds/lna_mode_magic.gds magic -dnull -noconsole \
+	  -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_mode.tcl \
+	  </dev/null >build/gds/magic_mode.log 2>&1
+	@test -s build/gds/lna_mode_magic.gds || { tail -20 build/gds/magic_mode.log; echo "magic wrote no layout of lna_mode"; exit 1; }
+	@grep -i "^error" build/gds/magic_mode.log && { echo "magic reported errors, see build/gds/magic_mode.log"; exit 1; } || true
+	$$PYTHON_EXE scripts/add_extblock.py build/gds/lna_mode_magic.gds build/gds/lna_mode.gds
+	rm -f build/pex/lna_mode.spice
+	LAYOUT_IN=build/gds/lna_mode.gds NETLIST_OUT=build/pex/lna_mode.spice magic -dnull -noconsole \
+	  -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/extract_mode.tcl \
+	  </dev/null >build/gds/extract_mode.log 2>&1
+	@test -s build/pex/lna_mode.spice || { tail -20 build/gds/extract_mode.log; echo "no extraction of lna_mode"; exit 1; }
 
 # Draw the layout picture of the datasheet
-layout-png: layout
+layout-png: layout flow
 	$$PYTHON_EXE scripts/layout_png.py build/gds/lna_core.gds doc/lna_core_layout.png 900
+	$$PYTHON_EXE scripts/layout_png.py build/gds/lna_mode.gds doc/lna_mode_layout.png 900
+	$$PYTHON_EXE scripts/layout_png.py build/gds/lna_ctrl.gds doc/lna_ctrl_layout.png 500
 
 # Run every bench at tt
 results: netlist layout ctrl
@@ -64,10 +85,12 @@ check: netlist layout ctrl test rules budget
 	  signoff run $$config || exit 1; \
 	done
 
-# Check latch-up and wide-metal spacing on the drawn core
+# Check latch-up and wide-metal spacing on the drawn blocks, and lna_mode's isolbox
 .PHONY: rules
 rules: layout
 	tclsh scripts/layout_rules.tcl build/gds/lna_core.gds lna_core
+	tclsh scripts/layout_rules.tcl build/gds/lna_mode.gds lna_mode
+	tclsh scripts/isolbox_check.tcl build/gds/lna_mode.gds build/rules/isolbox
 
 .PHONY: iip3 datasheet datasheet-update
 
@@ -84,6 +107,7 @@ datasheet:
 	signoff sim signoff/lna.toml sp noise large --at vdd=1.08,1.2,1.32 --samples 0 --out build/datasheet/supply -j 3
 	signoff sim signoff/lna.toml sp noise large supply power --schematic --samples 0 --out build/datasheet/schematic -j 3
 	signoff sim signoff/lna.toml budget --at vdd=1.08 --samples 0 --out build/datasheet/compliance -j 3
+	signoff sim signoff/lna.toml mode_cost --corner tt --out build/datasheet/mode_cost
 	$(MAKE) --no-print-directory iip3
 	tclsh scripts/datasheet.tcl check
 
@@ -107,3 +131,8 @@ ctrl:
 	yosys -q -l build/ctrl/yosys.log -p "tcl scripts/ctrl_synth.tcl build/ctrl"
 	tclsh scripts/ctrl_spice.tcl build/ctrl/lna_ctrl.v build/ctrl/lna_ctrl.spice
 	@tail -n 3 build/ctrl/stat.txt
+
+# Place and route lna_ctrl on the stock flow, outside sign-off
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=build/flow tclsh benches/flow.tcl

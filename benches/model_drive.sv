@@ -3,23 +3,57 @@
 
 module model_drive;
 
-    parameter real    FS      = 160.0e6;
-    parameter real    G_RE    = 1.0;
-    parameter real    G_IM    = 0.0;
-    parameter real    K3_RE   = 0.0;
-    parameter real    K3_IM   = 0.0;
-    parameter real    DENSITY = 0.0;
-    parameter integer SEED    = 1;
+    parameter real    FS         = 160.0e6;
+    parameter real    G_RE       = 1.0;
+    parameter real    G_IM       = 0.0;
+    parameter real    K3_RE      = 0.0;
+    parameter real    K3_IM      = 0.0;
+    parameter real    DENSITY    = 0.0;
+    parameter real    GB_RE      = 1.0;
+    parameter real    GB_IM      = 0.0;
+    parameter real    K3B_RE     = 0.0;
+    parameter real    K3B_IM     = 0.0;
+    parameter real    DENSITY_B  = 0.0;
+    parameter real    GO_RE      = 0.0;
+    parameter real    GO_IM      = 0.0;
+    parameter real    HG_SETTLE  = 0.0;
+    parameter real    BP_SETTLE  = 0.0;
+    parameter real    OFF_SETTLE = 0.0;
+    parameter integer SEED       = 1;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic bias_off, byp_on;
     real  x_re = 0.0, x_im = 0.0;
     real  y_re, y_im;
     logic valid;
 
     lna_model #(.FS(FS), .G_RE(G_RE), .G_IM(G_IM), .K3_RE(K3_RE), .K3_IM(K3_IM),
-                .DENSITY(DENSITY), .SEED(SEED))
-        dut (.clk, .rst_n, .x_re, .x_im, .y_re, .y_im, .valid);
+                .DENSITY(DENSITY), .GB_RE(GB_RE), .GB_IM(GB_IM), .K3B_RE(K3B_RE),
+                .K3B_IM(K3B_IM), .DENSITY_B(DENSITY_B), .GO_RE(GO_RE), .GO_IM(GO_IM),
+                .HG_SETTLE(HG_SETTLE), .BP_SETTLE(BP_SETTLE), .OFF_SETTLE(OFF_SETTLE),
+                .SEED(SEED))
+        dut (.clk, .rst_n, .bias_off, .byp_on, .x_re, .x_im, .y_re, .y_im, .valid);
+
+    // Hold the pins of one mode from time zero
+    // The model starts settled in the mode that its pins give at time zero.
+    initial begin
+        string mode;
+        if (!$value$plusargs("mode=%s", mode))
+            mode = "high_gain";
+        if (mode == "high_gain") begin
+            bias_off = 1'b0;
+            byp_on = 1'b0;
+        end else if (mode == "bypass") begin
+            bias_off = 1'b1;
+            byp_on = 1'b1;
+        end else if (mode == "off") begin
+            bias_off = 1'b1;
+            byp_on = 1'b0;
+        end else begin
+            $fatal(1, "+mode=%s is none of high_gain, bypass and off", mode);
+        end
+    end
 
     always #(0.5e12 / FS) clk = ~clk;
 

@@ -25,10 +25,12 @@ Rload out 0 50
 set wr_singlescale
 set wr_vecnames
 
-* Drive for 100 ns with the step of the large bench
-* Every level runs with the same step and window, so that the transient's
-* own error cancels in the ratio of two levels.
-tran 1.9p 100n 0 1.9p
+* Drive for 80 ns with the step of the large bench
+* At tt the gain over 60 to 80 ns is within 0.001 dB of that over the large
+* bench's 80 to 100 ns, so the shorter run is used. Every level runs with the
+* same step and window, so that the transient's own error cancels in the
+* ratio of two levels.
+tran 1.9p 80n 0 1.9p
 let vout = v(out)
 let vemf = v(vemf)
 wrdata tran.dat vout vemf

@@ -216,11 +216,16 @@ incident envelope x, once per clock at the sample rate FS. The model bench
 the extracted core at each corner. G is S21 at 5.25 GHz from the sp bench
 deck. The output density S comes from the noise bench deck, whose source is
 silent, so S holds the amplifier's own noise only. k3 is fitted from
-transients at −40 and −28 dBm with one step (1.9 ps) and one window (80 to
-100 ns), and a third transient at −22 dBm is the reference for the row.
+transients at −40 and −28 dBm with one step (1.9 ps) and one window (60 to
+80 ns), and a third transient at −22 dBm is the reference for the row. The
+window was 80 to 100 ns until the extracted lna_mode made every transient
+slower. At tt the move changed the transistors' gain at −22 dBm by 0.0003 dB
+and k3 by 0.01 %.
 
-The figures below come from ``signoff sim signoff/lna.toml model`` of
-2026-12-24 on the extracted core. Gains are in dB and NF with a 290 K source.
+The figures below come from an earlier ``signoff sim signoff/lna.toml model``
+of 2026-12-24, on the extracted core with lna_mode from its schematic and
+the 80 to 100 ns window. The datasheet gives those of the drawn lna_mode.
+Gains are in dB and NF with a 290 K source.
 
 ==========  ======  ==========  ================  ==============  =========  =========  =========  ==========  =========
 Corner      S21     S21 phase   k3 (1/V²)         Gain at −22     Model at   Gain       Transient  NF,         NF,
@@ -751,3 +756,37 @@ that corner (``signoff sim`` of the large and bypass_large benches,
 1.323 V in bypass. Sc2 is 20 µm and gd is lowered from 0.95 to 0.92 of
 bias_off, which gives 1.498 V in high gain, 1.523 V in bypass at 0 dBm and
 1.288 V for any MOS, at the cost of 0.9 dB of bypass S21 at slow_hot.
+
+Floating metal in lna_mode's extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first netlist of lna_mode from ``scripts/extract_mode.tcl`` stopped the
+mode_path bench at tt with a singular matrix. Magic leaves 42 small pieces of
+metal in the resistor bank that only couple to other nets, and ngspice needs
+a DC path from each. Tied to ground through 1e15 Ω, as signoff ties its own
+extractions, they made a 10 ns transient of the model bench at tt take
+19.5 s against 5.4 s with lna_mode's schematic, and Magic's 68 separate
+fingers cost another 6.5 s. The script now merges the fingers of each switch
+into one device with ng, as the schematic draws them, and removes each
+floating piece by the star-mesh transform, which keeps the capacitance
+between the other nets exact. The same transient then takes 6.9 s, and the
+netlist holds 521 fF of wiring against the 731 fF that Magic extracts with
+the pieces. The path's S21 is -1.92 to -2.43 dB over the corners
+(``signoff run signoff/lna_mode.toml``).
+
+lna_mode's LVS
+~~~~~~~~~~~~~~
+
+lna_mode's isolbox keeps LVS off signoff. signoff 1.6c's netlist reader
+refuses the schematic's XDwell as no device of the kit, and Magic sees no
+device in the isolbox, so the block is simulated from Magic's extraction with
+the isolbox added between the nets labelled mid and nwell
+(``build/pex/lna_mode.spice``). signoff matches that netlist to the
+schematic before it simulates it. The kit's KLayout deck, run on the block
+with ``run_lvs.py`` and the schematic typed by xschem in its LVS format, reads
+the schematic but puts the isolbox's nBuLay terminal on a net that no other
+shape joins, so it can't match the schematic's XDwell on nwell. That run
+also reported differences at the segmented resistors, which were not
+followed further. ``make rules`` therefore holds the isolbox that the kit's deck extracts to
+the schematic's (``scripts/isolbox_check.tcl``), and the LVS item stands in
+``signoff/pending`` with its reason.

@@ -309,9 +309,10 @@ Findings
        construction of each output's next value. Into high gain the path
        opens before the bias turns on, and into bypass the bias turns off
        OFF_WAIT cycles before the path closes.
-     - the RTL bench of ``tests/ctrl.test`` on every cycle, with the planted
-       iso_late patch caught; closed_biased_ns of the modes bench at every
-       corner, at transistor level (0 ns)
+     - the ctrl bench (ctrl_bench row) on the RTL and on the synthesised
+       netlist, on every cycle, with the planted iso_late fault caught by
+       ``signoff run signoff/lna.toml``; closed_biased_ns of the modes bench
+       at every corner, at transistor level (0 ns)
    * - 33
      - Full-rail gates with bootstrapping pass the thin-oxide limit. At 1.32 V
        and 0 dBm gate to bulk reaches 1.64 to 1.74 V.
@@ -342,8 +343,9 @@ Findings
      - blocks
      - The logic's planted fault is iso_late, the bias turning on in the same
        cycle as byp_on falls.
-     - caught by the RTL bench of ``tests/ctrl.test``; its [[fault]] entry on
-       ctrl_bench comes with the logic's own bench
+     - the iso_late [[fault]] of ``signoff/lna.toml`` on the ctrl_bench row,
+       caught by ``signoff run signoff/lna.toml``, and ``tests/ctrl.test`` on
+       a copy of the RTL
    * - 37
      - The gate dividers of Siso, Sb1, Sc2 and the mirror stops drew 7.6 to
        11.5 µA from the control pins in off, where bias_off and byp_iso are

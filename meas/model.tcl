@@ -143,6 +143,68 @@ proc lnameas::mean_gain {input output} {
     cdiv [list [expr {$sum_re / $count}] [expr {$sum_im / $count}]] [lindex $input 0]
 }
 
+# Run several decks, at most workers at once, and refuse any error in a log
+# A failed run stops the start of further decks, and the runs already going
+# are waited for, so that no ngspice outlives the bench.
+proc lnameas::run_spices {folder names {workers 2}} {
+    variable spice_finished
+    if {!([string is integer -strict $workers] && $workers >= 1)} {
+        fail "the number of parallel runs must be a positive integer, not '$workers'"
+    }
+    set spice_finished {}
+    set queue $names
+    set running [dict create]
+    set failures {}
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && ![llength $failures] && [dict size $running] < $workers} {
+            set queue [lassign $queue name]
+            puts "running ngspice on $name.sp"
+            flush stdout
+            set channel [open |[list sh -c {cd "$1" && exec ngspice -b "$2" >"$3" 2>&1} sh $folder $name.sp $name.log] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list lnameas::spice_readable $channel]
+            dict set running $channel $name
+        }
+        if {![dict size $running]} {
+            break
+        }
+        if {![llength $spice_finished]} {
+            vwait lnameas::spice_finished
+        }
+        set done $spice_finished
+        set spice_finished {}
+        foreach channel $done {
+            set name [dict get $running $channel]
+            dict unset running $channel
+            set log [file join $folder $name.log]
+            fconfigure $channel -blocking 1
+            if {[catch {close $channel} message]} {
+                lappend failures "ngspice failed on $name.sp: $message; see $log"
+                continue
+            }
+            set found [spice_error [slurp $log]]
+            if {$found ne ""} {
+                lappend failures "ngspice reported '$found' on $name.sp; see $log"
+                continue
+            }
+            puts "finished $name.sp"
+            flush stdout
+        }
+    }
+    if {[llength $failures]} {
+        fail [join $failures "\n"]
+    }
+}
+
+proc lnameas::spice_readable {channel} {
+    variable spice_finished
+    read $channel
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        lappend spice_finished $channel
+    }
+}
+
 # Compile the model drive with parameters {NAME value ...}
 proc lnameas::compile_model {root target parameters} {
     set overrides {}
@@ -158,8 +220,8 @@ proc lnameas::compile_model {root target parameters} {
     }
 }
 
-# Run the compiled model on complex samples and return its output samples
-proc lnameas::run_model {program folder name samples} {
+# Run the compiled model on complex samples in one mode and return its output samples
+proc lnameas::run_model {program folder name samples {mode high_gain}} {
     set stimulus [file join $folder $name.in]
     set response [file join $folder $name.out]
     set channel [open $stimulus w]
@@ -167,11 +229,14 @@ proc lnameas::run_model {program folder name samples} {
         puts $channel [format "%.12e %.12e" {*}$sample]
     }
     close $channel
-    puts "driving the model with [llength $samples] samples ($name)"
+    puts "driving the model in $mode with [llength $samples] samples ($name)"
     flush stdout
-    if {[catch {exec vvp -n $program +stimulus=$stimulus +response=$response \
+    if {[catch {exec vvp -n $program +stimulus=$stimulus +response=$response +mode=$mode \
             >& [file join $folder $name.log]} message]} {
         fail "the model run $name failed: $message; see [file join $folder $name.log]"
+    }
+    if {[regexp -line {^.*\mERROR\M.*$} [slurp [file join $folder $name.log]] line]} {
+        fail "the model run $name reported '$line'; see [file join $folder $name.log]"
     }
     set table [read_table $response]
     set output [lmap re [dict get $table columns y_re] im [dict get $table columns y_im] {list $re $im}]
@@ -179,6 +244,25 @@ proc lnameas::run_model {program folder name samples} {
         fail "$response holds [llength $output] samples, the stimulus [llength $samples]"
     }
     return $output
+}
+
+# A number with four decimals, or the text as it came where it is none
+# format refuses NaN, so a garbled figure would otherwise hide the message.
+proc lnameas::number_text {value} {
+    if {[string is double -strict $value] && $value == $value} {
+        return [format %.4f $value]
+    }
+    return $value
+}
+
+# Refuse a transient that stands too far off its mode's S21
+proc lnameas::check_tran_offset {offset mode} {
+    variable tran_offset_limit_db
+    if {!([string is double -strict $offset] && $offset < $tran_offset_limit_db)} {
+        fail [format "the %s transient stands %s dB off S21, the fit holds it under %.2f dB" \
+            $mode [number_text $offset] $tran_offset_limit_db]
+    }
+    return $offset
 }
 
 # Hold the model's agreement with the transistors
@@ -191,9 +275,9 @@ proc lnameas::check_model {figures} {
         }
     }
     set offset [dict get $figures tran_offset_db]
-    if {!($offset < $tran_offset_limit_db)} {
-        fail [format "the transient stands %.4f dB off S21, the fit holds it under %.2f dB" \
-            $offset $tran_offset_limit_db]
+    if {!([string is double -strict $offset] && $offset < $tran_offset_limit_db)} {
+        fail [format "the transient stands %s dB off S21, the fit holds it under %.2f dB" \
+            [number_text $offset] $tran_offset_limit_db]
     }
     set difference [expr {[dict get $figures nf_model_db] - [dict get $figures nf_transistor_db]}]
     if {!(abs($difference) <= $nf_agreement_db)} {

@@ -432,3 +432,172 @@ proc lnameas::off_current_figures {table} {
     }
     dict create off_core_ua [expr {abs($value(icore)) * 1e6}]
 }
+
+# Settling from the control pins, for the behavioural model
+
+# Each crossing of bias_off or byp_on through half of vcc, in time order, as
+# {time mode} with the mode that the two pins give after it. A pin pair with
+# bias_off low and byp_on high is refused, because the path would then be
+# closed across a biased amplifier.
+proc lnameas::pin_changes {table} {
+    set times [scale $table time]
+    set excess(bias_off) [logic_excess $table bias_off]
+    set excess(byp_on) [logic_excess $table byp_on]
+    set edges {}
+    foreach {name other} {bias_off byp_on byp_on bias_off} {
+        foreach direction {rise fall} {
+            foreach crossing [crossings $times $excess($name) $direction] {
+                set level($name) [expr {$direction eq "rise"}]
+                set level($other) [expr {[at_crossing $excess($other) $crossing] > 0}]
+                set time [lindex $crossing 0]
+                switch -- "$level(bias_off)$level(byp_on)" {
+                    00 {set mode high_gain}
+                    11 {set mode bypass}
+                    10 {set mode off}
+                    default {
+                        fail [format "bias_off is low and byp_on high at %.6g ns" [expr {$time * 1e9}]]
+                    }
+                }
+                lappend edges [list $time $mode]
+            }
+        }
+    }
+    lsort -real -index 0 $edges
+}
+
+# Time from the pin edge that completes each mode until that mode has
+# settled, the largest for each mode, with the criteria of modes_figures and
+# the sequencer's clock period. A segment is judged up to half a clock period
+# before the first pin edge of the next change, where the modes bench's mode
+# inputs would move. The high-gain currents are the means of about the last
+# tenth of each high-gain segment, in whole clock periods.
+proc lnameas::pin_settle_figures {table period} {
+    set times [scale $table time]
+    if {[llength $times] < 16} {
+        fail "[dict get $table file] holds [llength $times] rows, too few for a mode sequence"
+    }
+    if {!([string is double -strict $period] && $period > 0)} {
+        fail "the clock period must be a positive number of seconds, not '$period'"
+    }
+    foreach name {byp_on vcc ie1 ie2} {
+        set data($name) [column $table $name]
+    }
+
+    # Cut the run at the pin edges
+    # Every edge after the one that completes a mode belongs to the next change.
+    set moves {}
+    foreach name {bias_off byp_on byp_iso} {
+        foreach direction {rise fall} {
+            lappend moves {*}[lmap crossing [crossings $times [logic_excess $table $name] $direction] {lindex $crossing 0}]
+        }
+    }
+    set changes [pin_changes $table]
+    set segments {}
+    foreach change $changes next [lrange $changes 1 end] {
+        lassign $change start target
+        set end [expr {[llength $next] ? [lindex $next 0] : [lindex $times end]}]
+        set next_move $end
+        foreach move $moves {
+            if {$move > $start && $move < $next_move} {
+                set next_move $move
+            }
+        }
+        set quiet [expr {$next_move < [lindex $times end] ? $next_move - 0.5 * $period : $next_move}]
+        if {!($quiet > $start)} {
+            fail [format "the pins move again %.6g ns after the change into %s at %.6g ns, within half a clock period" \
+                [expr {($next_move - $start) * 1e9}] $target [expr {$start * 1e9}]]
+        }
+        lappend segments [dict create target $target start $start end $end quiet $quiet]
+    }
+    foreach target {high_gain bypass off} {
+        if {![llength [lsearch -all -index 1 $changes $target]]} {
+            fail "the pins never change into $target"
+        }
+    }
+
+    # Take the high-gain currents
+    # A current that still drifts at the end of its segment gives a false
+    # final value, so the two halves of the tail must agree within 0.5 %.
+    set finals [dict create]
+    foreach segment $segments {
+        if {[dict get $segment target] ne "high_gain"} {
+            continue
+        }
+        set start [dict get $segment start]
+        set quiet [dict get $segment quiet]
+        set periods [expr {max(2, 2 * int(floor(0.05 * ($quiet - $start) / $period)))}]
+        set from [expr {$quiet - $periods * $period}]
+        set middle [expr {$quiet - $periods / 2 * $period}]
+        if {$from < $start} {
+            fail [format "the high-gain segment at %.6g ns is shorter than two clock periods" [expr {$start * 1e9}]]
+        }
+        set ends {}
+        foreach name {ie1 ie2} {
+            set early [mean $times $data($name) $from $middle]
+            set late [mean $times $data($name) $middle $quiet]
+            set final [expr {0.5 * ($early + $late)}]
+            if {!(abs($late - $early) <= 0.005 * abs($final))} {
+                fail [format "%s still drifts by %.3g %% at the end of the high-gain change at %.6g ns" \
+                    $name [expr {100.0 * ($late - $early) / $final}] [expr {$start * 1e9}]]
+            }
+            lappend ends $final
+        }
+        dict set finals $start $ends
+    }
+    set i1 [highest [lmap ends [dict values $finals] {lindex $ends 0}]]
+    set i2 [highest [lmap ends [dict values $finals] {lindex $ends 1}]]
+    if {!($i1 > 0 && $i2 > 0)} {
+        fail [format "the high-gain emitter currents %.4g and %.4g mA are not both positive" [expr {$i1 * 1e3}] [expr {$i2 * 1e3}]]
+    }
+    foreach name {ie1 ie2} {
+        set smooth($name) [period_mean $times $data($name) $period]
+    }
+    set stage1_on [lmap current $smooth(ie1) {expr {$current - 0.01 * $i1}}]
+    set stage2_on [lmap current $smooth(ie2) {expr {$current - 0.01 * $i2}}]
+
+    # Settle each segment
+    set settle [dict create high_gain {} bypass {} off {}]
+    foreach segment $segments {
+        set start [dict get $segment start]
+        set quiet [dict get $segment quiet]
+        set target [dict get $segment target]
+        switch -- $target {
+            high_gain {
+                set excesses [lmap name {ie1 ie2} final [dict get $finals $start] {
+                    lmap current $smooth($name) {expr {abs($current - $final) - 0.02 * abs($final)}}
+                }]
+            }
+            bypass {
+                set excesses [list [lmap value $data(byp_on) supply $data(vcc) {expr {0.9 * $supply - $value}}] \
+                    $stage1_on $stage2_on]
+            }
+            off {
+                set excesses [list [lmap value $data(byp_on) supply $data(vcc) {expr {$value - 0.1 * $supply}}] \
+                    $stage1_on $stage2_on]
+            }
+        }
+        set settled [last_excess $times $excesses $start $quiet]
+        if {!($settled < $quiet)} {
+            fail [format "the change into %s at %.6g ns has not settled by %.6g ns" \
+                $target [expr {$start * 1e9}] [expr {$quiet * 1e9}]]
+        }
+        dict lappend settle $target [expr {$settled - $start}]
+    }
+
+    dict create \
+        hg_settle_pin_ns [expr {[highest [dict get $settle high_gain]] * 1e9}] \
+        bp_settle_pin_ns [expr {[highest [dict get $settle bypass]] * 1e9}] \
+        off_settle_pin_ns [expr {[highest [dict get $settle off]] * 1e9}] \
+        pin_changes [llength $changes]
+}
+
+# Bypass path of lna_mode alone
+
+proc lnameas::path_figures {table} {
+    variable center
+    dict create \
+        path_s21_min_db [lowest [band_db $table S_2_1]] \
+        path_s21_db [s21_db_at $table $center] \
+        path_s11_max_db [highest [band_db $table S_1_1]] \
+        path_s22_max_db [highest [band_db $table S_2_2]]
+}

@@ -25,7 +25,7 @@ namespace eval datasheet {
     variable blocks {
         key compliance power supply_summary gain_supply large_gain_supply
         compression_supply nf_supply matching out_of_band iip3 collector
-        views model layout
+        views modes_bypass modes_timing mode_cost logic model layout
     }
 }
 
@@ -35,7 +35,7 @@ proc datasheet::fail {message} {
 
 # Runs
 
-proc datasheet::configure {ci_folder runs_folder {gds build/gds/lna_core.gds}} {
+proc datasheet::configure {ci_folder runs_folder {gds_folder build/gds}} {
     variable runs
     variable cache
     set cache {}
@@ -50,8 +50,12 @@ proc datasheet::configure {ci_folder runs_folder {gds build/gds/lna_core.gds}} {
             command "make iip3"] \
         compliance [dict create folder [file join $runs_folder compliance] \
             command "signoff sim signoff/lna.toml budget --at vdd=1.08 --samples 0 --out build/datasheet/compliance"] \
-        layout [dict create path $gds \
-            command "make layout"]]
+        mode_cost [dict create folder [file join $runs_folder mode_cost] \
+            command "signoff sim signoff/lna.toml mode_cost --corner tt --out build/datasheet/mode_cost"] \
+        layout [dict create folder $gds_folder \
+            command "make layout"] \
+        flow [dict create folder $gds_folder \
+            command "make flow"]]
 }
 
 proc datasheet::command {run} {
@@ -509,6 +513,141 @@ proc datasheet::block_views {} {
         {Figure {Schematic, tt} {Schematic, worst} {Extracted, tt} {Extracted, worst}} $rows
 }
 
+proc datasheet::block_modes_bypass {} {
+    variable corners
+    variable high_supply
+    set columns {
+        bypass s21_min_db lowest 2
+        bypass s11_max_db highest 2
+        bypass step_db lowest 2
+        bypass_large gain_drop_db highest 3
+        bypass_large iip3_dbm lowest 1
+        bypass off_s21_max_db highest 1
+    }
+    set pairs [dict create]
+    set rows {}
+    foreach corner $corners {
+        set row [list $corner]
+        foreach {bench name sense decimals} $columns {
+            set value [figure ci $bench $corner $name]
+            dict lappend pairs $name $corner $value
+            lappend row [number $value $decimals]
+        }
+        lappend rows $row
+    }
+    set row [list worst]
+    foreach {bench name sense decimals} $columns {
+        lappend row [worst_cell $sense [dict get $pairs $name] $decimals]
+    }
+    lappend rows $row
+
+    # Take the peaks at the high supply
+    set peak_rows {}
+    set peaks [dict create]
+    foreach corner $corners {
+        set key [key $corner $high_supply]
+        set row [list $corner]
+        foreach name {vce_peak_v mos_peak_v} {
+            set value [figure ci bypass_large $key $name]
+            dict lappend peaks $name $corner $value
+            lappend row [number $value 3]
+        }
+        lappend peak_rows $row
+    }
+    lappend peak_rows [list worst [worst_cell highest [dict get $peaks vce_peak_v] 3] \
+        [worst_cell highest [dict get $peaks mos_peak_v] 3]]
+    join_parts \
+        [table "Bypass and off at each corner's own supply, extracted, from [quoted ci]" \
+            {Corner {Bypass S21 in band, lowest (dB)} {Bypass S11 in band, highest (dB)} {Step at 5.25 GHz (dB)}
+                {Bypass gain drop at 0 dBm (dB)} {Bypass IIP3 (dBm)} {Off S21 in band, highest (dB)}} $rows] \
+        [table "Peaks at $high_supply V, extracted, from [quoted ci]" \
+            [list Corner [escape {Largest |vc - ve| in bypass at 0 dBm (V)}] \
+                {Largest voltage across a MOS of lna_mode (V)}] $peak_rows]
+}
+
+proc datasheet::block_modes_timing {} {
+    variable corners
+    set columns {
+        hg_settle_ns highest 1
+        bp_settle_ns highest 1
+        off_settle_ns highest 1
+        ready_margin_ns lowest 1
+        closed_biased_ns highest 1
+        off_core_ua highest 3
+    }
+    set pairs [dict create]
+    set rows {}
+    foreach corner $corners {
+        set row [list $corner]
+        foreach {name sense decimals} $columns {
+            set value [figure ci modes $corner $name]
+            dict lappend pairs $name $corner $value
+            lappend row [number $value $decimals]
+        }
+        lappend rows $row
+    }
+    set row [list worst]
+    foreach {name sense decimals} $columns {
+        lappend row [worst_cell $sense [dict get $pairs $name] $decimals]
+    }
+    lappend rows $row
+    join_parts \
+        [table "Mode changes with lna_ctrl on the kit's standard cells, extracted, from the modes bench of [quoted ci]" \
+            [list Corner {High-gain settling (ns)} {Bypass settling (ns)} {Off settling (ns)} {Ready margin (ns)} \
+                {Path closed while biased (ns)} "Own vcc current in off (\u00b5A)"] $rows] \
+        [table "Bypass power at tt, 1.2 V and 27 \u00b0C, extracted, from the modes bench of [quoted ci]" \
+            {Figure Value} [list [list {Supply power in bypass, references included (mW)} \
+                [number [figure ci modes tt bypass_power_mw] 3]]]]
+}
+
+proc datasheet::block_mode_cost {} {
+    set rows {}
+    foreach {label with without cost} {
+        {NF at 5.25 GHz (dB)} nf_mode_db nf_alone_db nf_cost_db
+        {S21 at 5.25 GHz (dB)} s21_mode_db s21_alone_db s21_cost_db
+    } {
+        lappend rows [list $label {*}[lmap name [list $with $without $cost] {
+            number [figure mode_cost mode_cost tt $name] 3
+        }]]
+    }
+    table "High gain at tt with and without lna_mode, extracted, from [quoted mode_cost]" \
+        {Figure {With lna_mode} {Core alone} {Cost}} $rows
+}
+
+proc datasheet::block_logic {} {
+    set bench_rows {}
+    foreach {label name} {
+        {Checks, RTL and netlist} checks
+        {Failed checks, RTL} failures_rtl
+        {Failed checks, netlist} failures_netlist
+        {Unknown outputs in reset, RTL} unknown_outputs_rtl
+        {Unknown outputs in reset, netlist} unknown_outputs_netlist
+    } {
+        lappend bench_rows [list $label [number [figure ci ctrl tt $name] 0]]
+    }
+    set flow_rows {}
+    foreach {label slow fast decimals} {
+        {Setup slack (ns)} setup_slack_slow_ns setup_slack_fast_ns 3
+        {Hold slack (ns)} hold_slack_slow_ns hold_slack_fast_ns 3
+    } {
+        lappend flow_rows [list $label [number [figure ci flow tt $slow] $decimals] [number [figure ci flow tt $fast] $decimals]]
+    }
+    set size_rows {}
+    foreach {label name decimals} {
+        {Route violations} route_violations 0
+        {Cells} cells 0
+        {Cell area (\u00b5m\u00b2)} cell_area_um2 0
+        {Core area (\u00b5m\u00b2)} core_area_um2 0
+    } {
+        lappend size_rows [list [subst -nocommands -novariables $label] [number [figure ci flow tt $name] $decimals]]
+    }
+    join_parts \
+        [table "lna_ctrl with the model in Icarus, from the ctrl bench of [quoted ci]" {Figure Value} $bench_rows] \
+        [table "lna_ctrl through the stock OpenROAD flow at 80 MHz with a 5 % derate, from the flow bench of [quoted ci]" \
+            [list Figure "Slow, 1.08 V, 125 \u00b0C" "Fast, 1.32 V, -40 \u00b0C"] $flow_rows] \
+        [table "lna_ctrl after routing, from the flow bench of [quoted ci]" {Figure Value} $size_rows]
+}
+
 proc datasheet::block_model {} {
     variable corners
     set gain_rows {}
@@ -535,6 +674,24 @@ proc datasheet::block_model {} {
             number [dict get $value $name] [expr {$name eq "nf_difference_db" ? 3 : 2}]
         }]]
     }
+    set bypass_rows {}
+    set mode_rows {}
+    set bypass_errors {}
+    foreach corner $corners {
+        set value [dict create]
+        foreach name {bypass_model_gain_db bypass_transistor_gain_db bypass_error_db gb_db gb_deg k3b_re k3b_im
+                bypass_density_db go_db hg_settle_pin_ns bp_settle_pin_ns off_settle_pin_ns} {
+            dict set value $name [figure ci model $corner $name]
+        }
+        lappend bypass_errors $corner [dict get $value bypass_error_db]
+        lappend bypass_rows [list $corner [number [dict get $value bypass_model_gain_db] 2] \
+            [number [dict get $value bypass_transistor_gain_db] 2] [number [dict get $value bypass_error_db] 4]]
+        lappend mode_rows [list $corner [number [dict get $value gb_db] 2] [number [dict get $value gb_deg] 1] \
+            [number [dict get $value k3b_re] 3] [number [dict get $value k3b_im] 3] [number [dict get $value bypass_density_db] 1] \
+            [number [dict get $value go_db] 1] [number [dict get $value hg_settle_pin_ns] 1] \
+            [number [dict get $value bp_settle_pin_ns] 2] [number [dict get $value off_settle_pin_ns] 1]]
+    }
+    lappend bypass_rows [list worst "" "" [worst_cell highest $bypass_errors 4]]
     lappend gain_rows [list worst "" "" [worst_cell highest $errors 3] [worst_cell highest $offsets 3]]
     lappend noise_rows [list worst "" "" [worst_cell magnitude $differences 3]]
     join_parts \
@@ -544,44 +701,58 @@ proc datasheet::block_model {} {
             [list Corner "S21 (dB)" "S21 phase (deg)" "k3, real (1/V\u00b2)" "k3, imaginary (1/V\u00b2)" "Output noise (dB re 1 V\u00b2/Hz)"] \
             $parameter_rows] \
         [table "NF at 5.25 GHz with a 290 K source, model against the extracted core, from the model bench of [quoted ci]" \
-            {Corner {Model (dB)} {Transistors, extracted (dB)} {Difference (dB)}} $noise_rows]
+            {Corner {Model (dB)} {Transistors, extracted (dB)} {Difference (dB)}} $noise_rows] \
+        [table "Gain in bypass at 0 dBm and 5.25 GHz, model against the extracted blocks, from the model bench of [quoted ci]" \
+            {Corner {Model (dB)} {Transistors, extracted (dB)} {Error (dB)}} $bypass_rows] \
+        [table "Bypass, off and settling parameters, fitted on the extracted blocks by the model bench of [quoted ci]" \
+            [list Corner "GB (dB)" "GB phase (deg)" "k3, bypass, real (1/V\u00b2)" "k3, bypass, imaginary (1/V\u00b2)" \
+                "Bypass output noise (dB re 1 V\u00b2/Hz)" "GO (dB)" "HG_SETTLE (ns)" "BP_SETTLE (ns)" "OFF_SETTLE (ns)"] \
+            $mode_rows]
 }
 
-proc datasheet::block_layout {} {
-    variable runs
-    set gds [dict get $runs layout path]
+# Bounding box of the one top cell of a GDS, through KLayout
+proc datasheet::bounding_box {gds cell} {
     if {![file exists $gds]} {
-        fail "$gds does not exist ([command layout])"
+        fail "$gds does not exist"
     }
     if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
         fail "PYTHON_EXE is not set, so the bounding box of $gds cannot be read"
     }
-
-    # Read the bounding box through KLayout
     set script {
 import sys
 import klayout.db as db
 layout = db.Layout()
 layout.read(sys.argv[1])
 tops = layout.top_cells()
-if len(tops) != 1 or tops[0].name != "lna_core":
-    sys.exit("the layout must hold lna_core alone as its top cell")
+if len(tops) != 1 or tops[0].name != sys.argv[2]:
+    sys.exit("the layout must hold %s alone as its top cell" % sys.argv[2])
 box = tops[0].dbbox()
 print("%.3f %.3f %.3f %.3f" % (box.left, box.bottom, box.right, box.top))
 }
-    if {[catch {exec $::env(PYTHON_EXE) -c $script $gds 2>@1} text]} {
+    if {[catch {exec $::env(PYTHON_EXE) -c $script $gds $cell 2>@1} text]} {
         fail "reading $gds failed: $text"
     }
     set box [lmap word [regexp -all -inline {\S+} $text] {lnameas::number $word}]
     if {[llength $box] != 4 || "" in $box} {
         fail "reading $gds gave '$text', not a bounding box"
     }
-    lassign $box left bottom right top
-    set width [expr {$right - $left}]
-    set height [expr {$top - $bottom}]
-    table "Drawn core, from the bounding box of build/gds/lna_core.gds after [quoted layout]" \
-        [list Cell "Width (\u00b5m)" "Height (\u00b5m)" "Area (\u00b5m\u00b2)"] \
-        [list [list lna_core [number $width 1] [number $height 1] [number [expr {$width * $height}] 0]]]
+    return $box
+}
+
+proc datasheet::block_layout {} {
+    variable runs
+    set rows {}
+    set sources {}
+    foreach {cell run} {lna_core layout lna_mode layout lna_ctrl flow} {
+        set gds [file join [dict get $runs $run folder] $cell.gds]
+        lassign [bounding_box $gds $cell] left bottom right top
+        set width [expr {$right - $left}]
+        set height [expr {$top - $bottom}]
+        lappend rows [list $cell [number $width 1] [number $height 1] [number [expr {$width * $height}] 0]]
+        lappend sources "$gds after [quoted $run]"
+    }
+    table "Drawn blocks, from the bounding boxes of [join [lrange $sources 0 end-1] {, }] and [lindex $sources end]" \
+        [list Cell "Width (\u00b5m)" "Height (\u00b5m)" "Area (\u00b5m\u00b2)"] $rows
 }
 
 # Render each block named, as a dictionary of name and lines. A block that
@@ -900,6 +1071,34 @@ proc datasheet::data_gain_pin {folder} {
     }
 }
 
+# Thin the mode-change transient to one row every half nanosecond
+proc datasheet::data_modes {folder} {
+    set path [file join [folder ci modes tt] modes.dat]
+    set table [lnameas::read_table $path]
+    set times [lnameas::scale $table time]
+    foreach name {vcc mode_0 mode_1 bias_off byp_on byp_iso ready ie1 ie2} {
+        set data($name) [lnameas::column $table $name]
+    }
+    if {[llength $times] < 1000 || [lindex $times end] < 1e-6} {
+        fail "$path holds [llength $times] rows up to [lindex $times end] s, not a whole mode sequence"
+    }
+    set rows {}
+    set count 0
+    set index 0
+    foreach time $times {
+        if {$time >= $count * 0.5e-9 - 1e-15} {
+            set supply [lindex $data(vcc) $index]
+            set code [expr {([lindex $data(mode_1) $index] > $supply / 2 ? 2 : 0) + ([lindex $data(mode_0) $index] > $supply / 2 ? 1 : 0)}]
+            lappend rows [list [expr {$time * 1e9}] $code \
+                {*}[lmap name {bias_off byp_on byp_iso ready} {expr {[lindex $data($name) $index] / $supply}}] \
+                [expr {[lindex $data(ie1) $index] * 1e3}] [expr {[lindex $data(ie2) $index] * 1e3}]]
+            incr count
+        }
+        incr index
+    }
+    write_data [file join $folder modes.dat] "ns mode bias_off byp_on byp_iso ready ie1_mA ie2_mA (tt, extracted)" $rows
+}
+
 # Draw one plot with gnuplot
 proc datasheet::draw {script data output} {
     variable root
@@ -928,6 +1127,7 @@ proc datasheet::plots {data_folder image_folder} {
         noise_figure datasheet_noise_figure.gp lna_noise_figure.png
         gain_supply datasheet_gain_supply.gp lna_gain_supply.png
         gain_pin datasheet_gain_pin.gp lna_gain_pin.png
+        modes datasheet_modes.gp lna_modes.png
     } {
         if {[catch {
             data_$name $data_folder
@@ -965,9 +1165,9 @@ proc datasheet::write_file {path text} {
 proc datasheet::main {argv} {
     variable root
     variable blocks
-    set usage "usage: tclsh scripts/datasheet.tcl check|update ?-ci FOLDER? ?-runs FOLDER? ?-sheet FILE? ?-images FOLDER? ?-gds FILE?"
+    set usage "usage: tclsh scripts/datasheet.tcl check|update ?-ci FOLDER? ?-runs FOLDER? ?-sheet FILE? ?-images FOLDER? ?-gds FOLDER?"
     set options [dict create ci build/signoff/lna runs build/datasheet sheet doc/datasheet.rst images doc \
-        gds build/gds/lna_core.gds]
+        gds build/gds]
     set mode [lindex $argv 0]
     if {$mode ni {check update}} {
         puts stderr $usage

@@ -235,7 +235,10 @@ proc write_model_run {folder differences} {
         set lines {"driving the model with 2048 samples (gain)"}
         foreach {name value} [list gain_error_db 0.09 tran_offset_db 0.002 model_gain_db 17.12 \
                 transistor_gain_db 17.03 s21_db 17.14 s21_deg -104.89 k3_re 3.47 k3_im -4.05 \
-                noise_density_db -173.43 nf_model_db 1.59 nf_transistor_db 1.58 nf_difference_db $difference] {
+                noise_density_db -173.43 nf_model_db 1.59 nf_transistor_db 1.58 nf_difference_db $difference \
+                bypass_model_gain_db -5.42 bypass_transistor_gain_db -5.42 bypass_error_db [expr {0.001 * ($corner_index + 1)}] \
+                gb_db -5.38 gb_deg 22.76 k3b_re 0.047 k3b_im -0.021 bypass_density_db -189.1 go_db -40.8 \
+                hg_settle_pin_ns 136.6 bp_settle_pin_ns 0.04 off_settle_pin_ns 19.6] {
             lappend lines [format "%s = %.4f" $name $value]
         }
         write_text [file join $folder spec model $corner command.log] "[join $lines \n]\n"
@@ -250,15 +253,15 @@ proc write_model_run {folder differences} {
     }
 }
 
-test model-block "the model block gives three tables and the largest NF difference with its sign" -body {
+test model-block "the model block gives five tables, the largest NF difference with its sign and the largest bypass error" -body {
     set folder [file join $scratch model]
     write_model_run $folder {0.0125 -0.0210 0.0150 0.0100}
     datasheet::configure $folder $runs_case
     set lines [datasheet::block_model]
     set cells [dict create {*}[concat {*}[datasheet::items $lines]]]
     list [llength [lsearch -all -glob $lines ".. table:: *"]] [dict get $cells "table 3, worst, Difference (dB)"] \
-        [dict get $cells "table 3, slow_hot, Difference (dB)"]
-} -result {3 {-0.021 (slow_hot)} -0.021}
+        [dict get $cells "table 3, slow_hot, Difference (dB)"] [dict get $cells "table 4, worst, Error (dB)"]
+} -result {5 {-0.021 (slow_hot)} -0.021 {0.0040 (fast_cold)}}
 
 test model-plot-data "the model's curve and points are written for gnuplot" -body {
     set folder [file join $scratch model]
@@ -329,6 +332,94 @@ test noise-data-missing "a noise run without its data fails" -body {
     datasheet::configure $folder $runs_case
     datasheet::data_noise_figure [file join $scratch noise_plots]
 } -returnCodes error -match glob -result "*fast_cold/noise.dat does not exist"
+
+# Gain step
+puts "testing the gain-step blocks and the mode transient on made-up runs"
+
+proc write_modes_run {folder margins} {
+    foreach corner {tt slow_hot slow_cold fast_cold} margin $margins {
+        set lines {}
+        foreach {name value} [list hg_settle_ns 134.1 bp_settle_ns 52.3 off_settle_ns 17.8 \
+                ready_margin_ns $margin closed_biased_ns 0 off_core_ua 0.005 bypass_power_mw 0.662] {
+            lappend lines [format "%s = %.4f" $name $value]
+        }
+        write_text [file join $folder spec modes $corner post.log] "[join $lines \n]\n"
+    }
+}
+
+# Step mode from 00 to 01 at 400 ns, and bias_off falls with it
+proc write_modes_transient {folder stop} {
+    set lines {{time vcc mode_0 mode_1 bias_off byp_on byp_iso ready ie1 ie2}}
+    set steps [expr {round($stop / 0.25e-9)}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        set time [expr {$step * 0.25e-9}]
+        set on [expr {$time >= 400e-9}]
+        lappend lines [format "%.6e 1.2 %g 0 %g 0 1.2 0 %g %g" $time [expr {1.2 * $on}] [expr {1.2 * !$on}] \
+            [expr {2.5e-3 * $on}] [expr {3.0e-3 * $on}]]
+    }
+    write_text [file join $folder spec modes tt modes.dat] "[join $lines \n]\n"
+}
+
+test modes-timing-worst "the least ready margin is picked with its corner" -body {
+    set folder [file join $scratch modes]
+    write_modes_run $folder {10.4 8.9 9.4 11.5}
+    datasheet::configure $folder $runs_case
+    set cells [dict create {*}[concat {*}[datasheet::items [datasheet::block_modes_timing]]]]
+    list [dict get $cells "table 1, worst, Ready margin (ns)"] [dict get $cells "table 2, Supply power in bypass, references included (mW), Value"]
+} -result {{8.9 (slow_hot)} 0.662}
+
+test modes-timing-reversed "the same margins in the other order" -body {
+    set folder [file join $scratch modes_reversed]
+    write_modes_run $folder {11.5 9.4 8.9 10.4}
+    datasheet::configure $folder $runs_case
+    set cells [dict create {*}[concat {*}[datasheet::items [datasheet::block_modes_timing]]]]
+    dict get $cells "table 1, worst, Ready margin (ns)"
+} -result {8.9 (slow_cold)}
+
+test modes-plot-data "the mode transient is thinned to half nanoseconds with its code" -body {
+    set folder [file join $scratch modes_plot]
+    write_modes_transient $folder 1.25e-6
+    datasheet::configure $folder $runs_case
+    file mkdir [file join $scratch modes_plots]
+    datasheet::data_modes [file join $scratch modes_plots]
+    set rows [datasheet::read_columns [file join $scratch modes_plots modes.dat] {ns mode bias_off byp_on byp_iso ready ie1_mA ie2_mA}]
+    list [llength $rows] [lmap value [lindex $rows 799] {format %.2f $value}] [lmap value [lindex $rows 800] {format %.2f $value}]
+} -result {2501 {399.50 0.00 1.00 0.00 1.00 0.00 0.00 0.00} {400.00 1.00 0.00 0.00 1.00 0.00 2.50 3.00}}
+
+test modes-plot-short "a mode transient cut short fails" -body {
+    set folder [file join $scratch modes_short]
+    write_modes_transient $folder 0.6e-6
+    datasheet::configure $folder $runs_case
+    datasheet::data_modes [file join $scratch modes_plots]
+} -returnCodes error -match glob -result "*modes.dat holds 2401 rows up to 6e-7 s, not a whole mode sequence"
+
+proc write_logic_run {folder} {
+    write_text [file join $folder spec ctrl tt command.log] \
+        "running the testbench on the RTL\nchecks = 2370.0000\nfailures_rtl = 0.0000\nfailures_netlist = 1.0000\nunknown_outputs_rtl = 0.0000\nunknown_outputs_netlist = 2.0000\n"
+    write_text [file join $folder spec flow tt command.log] \
+        "running the flow\nsetup_slack_slow_ns = 8.9223\nsetup_slack_fast_ns = 9.4899\nhold_slack_slow_ns = 0.3466\nhold_slack_fast_ns = 0.0850\nroute_violations = 0.0000\ncells = 59.0000\ncell_area_um2 = 1085.0110\ncore_area_um2 = 9434.8800\n"
+}
+
+puts "testing the logic block"
+test logic-block "the logic block keeps the views and the flow's corners apart" -body {
+    set folder [file join $scratch logic]
+    write_logic_run $folder
+    datasheet::configure $folder $runs_case
+    set cells [dict create {*}[concat {*}[datasheet::items [datasheet::block_logic]]]]
+    lmap key {
+        "table 1, Failed checks, netlist, Value" "table 1, Unknown outputs in reset, netlist, Value"
+        "table 2, Hold slack (ns), Slow, 1.08 V, 125 \u00b0C" "table 2, Hold slack (ns), Fast, 1.32 V, -40 \u00b0C"
+        "table 3, Cells, Value"
+    } {dict get $cells $key}
+} -result {1 2 0.347 0.085 59}
+
+test logic-missing "a flow run without its slack fails the logic block" -body {
+    set folder [file join $scratch logic_short]
+    write_logic_run $folder
+    write_text [file join $folder spec flow tt command.log] "running the flow\nsetup_slack_slow_ns = 8.9223\n"
+    datasheet::configure $folder $runs_case
+    datasheet::block_logic
+} -returnCodes error -match glob -result "*setup_slack_fast_ns*"
 
 file delete -force $scratch
 cleanupTests

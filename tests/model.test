@@ -179,6 +179,62 @@ test check-missing "a missing NF fails" -body {
     lnameas::check_model {tran_offset_db 0.01 nf_transistor_db 1.50}
 } -returnCodes error -match glob -result "*needs nf_model_db*"
 
+test tran-offset-met "a bypass transient 0.01 dB off S21 passes" -body {
+    lnameas::check_tran_offset 0.01 bypass
+} -result 0.01
+
+test tran-offset-high "a bypass transient 0.06 dB off S21 fails" -body {
+    lnameas::check_tran_offset 0.06 bypass
+} -returnCodes error -match glob -result "*bypass transient stands 0.0600 dB off S21*"
+
+test tran-offset-garbled "an offset that is no number fails" -body {
+    lnameas::check_tran_offset nan bypass
+} -returnCodes error -match glob -result "*bypass transient stands nan dB off S21*"
+
+# Decks run two at a time
+puts "testing the parallel ngspice runs"
+
+proc divider_deck {folder name ratio} {
+    lnameas::write_file [file join $folder $name.sp] [join [list "Divider $name" \
+        "V1 a 0 1" "R1 a b [expr {1000.0 * (1.0 - $ratio)}]" "R2 b 0 [expr {1000.0 * $ratio}]" \
+        ".control" "op" "wrdata $name.dat v(b)" ".endc" ".end" ""] \n]
+}
+
+proc divider_value {folder name} {
+    lindex [split [string trim [lnameas::slurp [file join $folder $name.dat]]] \n] end 1
+}
+
+test spices-all "every deck runs once and writes its own result" -body {
+    set folder [file join $scratch spices-all]
+    file mkdir $folder
+    foreach {name ratio} {first 0.1 second 0.2 third 0.3 fourth 0.4} {
+        divider_deck $folder $name $ratio
+    }
+    lnameas::run_spices $folder {first second third fourth} 2
+    lmap name {first second third fourth} {format %.3f [divider_value $folder $name]}
+} -result {0.100 0.200 0.300 0.400}
+
+test spices-error "a deck whose log holds an error fails, and no deck after it starts" -body {
+    set folder [file join $scratch spices-error]
+    file mkdir $folder
+    divider_deck $folder good 0.5
+    lnameas::write_file [file join $folder bad.sp] "Broken deck\nV1 a 0 1\nX1 a 0 nokit\n.control\nop\n.endc\n.end\n"
+    divider_deck $folder later 0.5
+    set status [catch {lnameas::run_spices $folder {bad good later} 1} message]
+    list $status [string match "*on bad.sp*bad.log*" $message] [file exists [file join $folder later.dat]]
+} -result {1 1 0}
+
+test spices-missing "a deck that is not there fails" -body {
+    set folder [file join $scratch spices-missing]
+    file mkdir $folder
+    divider_deck $folder good 0.5
+    lnameas::run_spices $folder {good absent} 2
+} -returnCodes error -match glob -result "*absent.sp*"
+
+test spices-workers "a worker count that is no positive integer fails" -body {
+    lnameas::run_spices $scratch {good} two
+} -returnCodes error -match glob -result "*positive integer, not 'two'*"
+
 # Command bench decks
 puts "testing the run decks of the command benches"
 
@@ -231,7 +287,7 @@ unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
 puts "testing the SystemVerilog model in Icarus"
 
 proc run_testbench {model} {
-    global root scratch
+    global root scratch testbench_log
     set program [file join $scratch tb.vvp]
     file delete $program
     exec iverilog -g2012 -o $program $model [file join $root model lna_model_tb.sv] 2>@1
@@ -239,6 +295,7 @@ proc run_testbench {model} {
         regexp {FATAL: [^\n]*} $output output
         return "failed: $output"
     }
+    set testbench_log $output
     return [expr {[string match "*\nPASS\n*" "\n$output\n"] ? "PASS" : "no verdict"}]
 }
 
@@ -246,7 +303,12 @@ test testbench-model "the model passes its testbench" -body {
     run_testbench [file join $root model lna_model.sv]
 } -result PASS
 
-foreach {bug} {k3_twice valid_unknown noise_rate} {
+test testbench-closed-report "the closed path is reported once and the unknown pin once" -body {
+    list [regexp -all {lna_model: bias_off low with byp_on high closes the path} $testbench_log] \
+        [regexp -all {lna_model: bias_off 0 with byp_on x, a pin is unknown} $testbench_log]
+} -result {1 1}
+
+foreach {bug} {k3_twice valid_unknown noise_rate settle_swapped closed_silent} {
     test testbench-$bug "the testbench fails on the planted bug $bug" -body {
         set copy [file join $scratch $bug]
         file delete -force $copy
@@ -287,6 +349,47 @@ test model-nf-source-twice "a density that keeps the source's share fails the ch
     lnameas::check_model [list tran_offset_db 0.0 \
         nf_model_db [model_nf [expr {$own + $source_share}] $gain] nf_transistor_db $transistor_nf]
 } -returnCodes error -match glob -result "*more than 0.30 dB*"
+
+# The compiled model in each mode
+puts "testing the model drive in bypass and off"
+
+set mode_parameters {FS 160e6 G_RE 6.0 G_IM -2.0 K3_RE 30.0 K3_IM -4.0 DENSITY 0.0
+    GB_RE 0.49 GB_IM 0.24 K3B_RE 0.05 K3B_IM -0.02 DENSITY_B 0.0 GO_RE -5.0e-3 GO_IM 1.5e-3
+    HG_SETTLE 130e-9 BP_SETTLE 2e-9 OFF_SETTLE 18e-9 SEED 1}
+
+proc drive_gain {mode x} {
+    global root scratch mode_parameters
+    set program [file join $scratch modes.vvp]
+    if {![file exists $program]} {
+        lnameas::compile_model $root $program $mode_parameters
+    }
+    set input [lrepeat 64 [list $x 0.0]]
+    lnameas::mean_gain $input [lnameas::run_model $program $scratch $mode $input $mode]
+}
+
+foreach {mode gain k3} {high_gain {6.0 -2.0} {30.0 -4.0} bypass {0.49 0.24} {0.05 -0.02} off {-5.0e-3 1.5e-3} {0.0 0.0}} {
+    test drive-$mode "the drive starts settled in $mode" -body {
+        set x [lnameas::incident_for 0]
+        set want [lnameas::envelope_gain $gain $k3 $x]
+        set got [drive_gain $mode $x]
+        expr {[lnameas::cabs [lnameas::csub $got $want]] / [lnameas::cabs $want]}
+    } -match near -result {0.0 1e-9}
+}
+
+test drive-bypass-cubic "the bypass cubic term is that of bypass, not of high gain" -body {
+    set x [lnameas::incident_for 0]
+    set got [drive_gain bypass $x]
+    list [expr {[lnameas::cabs [lnameas::csub $got [lnameas::envelope_gain {0.49 0.24} {0.05 -0.02} $x]]] < 1e-9}] \
+        [expr {[lnameas::cabs [lnameas::csub $got [lnameas::envelope_gain {0.49 0.24} {30.0 -4.0} $x]]] < 1e-3}]
+} -result {1 0}
+
+test drive-mode-garbled "the drive refuses a mode it does not know" -body {
+    set program [file join $scratch modes.vvp]
+    lnameas::write_file [file join $scratch one.in] "1.0e-3 0.0\n"
+    catch {exec vvp -n $program +stimulus=[file join $scratch one.in] \
+        +response=[file join $scratch one.out] +mode=nokit 2>@1} output
+    string match "*+mode=nokit is none of high_gain, bypass and off*" $output
+} -result 1
 
 test model-garbled "the drive refuses a garbled stimulus" -body {
     set program [file join $scratch drive.vvp]

@@ -679,6 +679,210 @@ foreach {damage pattern} {
     } -result {1 1 0}
 }
 
+# Settling from the pins, for the behavioural model
+puts "testing the settle times from the control pins"
+
+# The pins follow the sequencer's order on the clock edges at 6.25 ns + k 12.5
+# ns, each edge 0.1 ns long: high gain at 43.75 ns, bypass requested at 343.75
+# ns, off at 443.75 ns and high gain again at 468.75 ns. byp_on rises over
+# byp_rise. Each stage's current turns on delay after the bias_off crossing as
+# I (1 - exp(-t / tau)) and falls linearly over fall once the bias turns off.
+proc pin_base {} {
+    dict create stop 768.75e-9 byp_rise 2e-9 delay 5e-9 off 3e-9 \
+        first {i1 2.5e-3 i2 3.0e-3 tau1 30e-9 tau2 20e-9} \
+        second {i1 2.5e-3 i2 3.0e-3 tau1 20e-9 tau2 15e-9} \
+        fall1 10e-9 fall2 15e-9
+}
+
+proc pin_edges {case} {
+    set rise [dict get $case byp_rise]
+    dict create \
+        bias_off [list 1.2 {43.75e-9 0.1e-9 0.0} {343.75e-9 0.1e-9 1.2} {468.75e-9 0.1e-9 0.0}] \
+        byp_iso [list 1.2 {381.25e-9 0.1e-9 0.0} {456.25e-9 0.1e-9 1.2}] \
+        byp_on [list 0.0 [list 393.75e-9 $rise 1.2] {443.75e-9 0.1e-9 0.0}]
+}
+
+proc pin_current {case stage time} {
+    set on1 [expr {43.8e-9 + [dict get $case delay]}]
+    set off [expr {343.8e-9 + [dict get $case off]}]
+    set on2 [expr {468.8e-9 + [dict get $case delay]}]
+    set final [dict get $case first i$stage]
+    set fall [dict get $case fall$stage]
+    if {$time <= $on1} {
+        return 0.0
+    }
+    if {$time <= $off} {
+        return [expr {$final * (1.0 - exp(-($time - $on1) / [dict get $case first tau$stage]))}]
+    }
+    if {$time <= $on2} {
+        return [expr {max(0.0, $final * (1.0 - ($time - $off) / $fall))}]
+    }
+    set final [dict get $case second i$stage]
+    expr {$final * (1.0 - exp(-($time - $on2) / [dict get $case second tau$stage]))}
+}
+
+proc pin_table {case} {
+    set stop [dict get $case stop]
+    set edges [pin_edges $case]
+    set times {}
+    for {set index 0} {$index * 0.1e-9 <= $stop} {incr index} {
+        lappend times [expr {$index * 0.1e-9}]
+    }
+    dict for {name changes} $edges {
+        foreach change [lrange $changes 1 end] {
+            lassign $change start width
+            lappend times $start [expr {$start + $width}]
+        }
+    }
+    set times [lsort -real -unique [lmap time $times {expr {round($time * 1e13) / 1e13}}]]
+    set names {bias_off byp_on byp_iso vcc ie1 ie2}
+    foreach name $names {
+        set column($name) {}
+    }
+    foreach time $times {
+        dict for {name changes} $edges {
+            lappend column($name) [modes_level [lindex $changes 0] [lrange $changes 1 end] $time]
+        }
+        lappend column(vcc) 1.2
+        lappend column(ie1) [pin_current $case 1 $time]
+        lappend column(ie2) [pin_current $case 2 $time]
+    }
+    set columns [dict create]
+    set kinds [dict create]
+    foreach name $names {
+        dict set columns $name $column($name)
+        dict set kinds $name real
+    }
+    dict create file model_modes.dat rows [llength $times] scale_name time scale $times \
+        names $names kinds $kinds columns $columns
+}
+
+proc pin_figures {case} {
+    lnameas::pin_settle_figures [pin_table $case] $::period
+}
+
+# The bias_off crossing comes 0.05 ns into its edge, byp_on's half of vcc at
+# half its rise and 90 % at 0.9 of it, and the linear fall that starts off after
+# the crossing follows fall_settle with the current's own final as reference.
+# The high-gain final is the mean of the two clock periods before the segment
+# ends, span ns after the current turns on, so it stays a little under I, and
+# the clock-period mean I (1 - A exp(-t / tau)) meets 98 % of it at
+# tau ln(A / (1 - 0.98 final / I)).
+proc pin_hg_settle {delay tau span} {
+    global period
+    set clock [expr {$period * 1e9}]
+    set share [expr {1.0 - $tau / (2.0 * $clock) * exp(-($span - 2.0 * $clock) / $tau) * (1.0 - exp(-2.0 * $clock / $tau))}]
+    set lead [expr {$tau / $clock * (exp($clock / $tau) - 1.0)}]
+    expr {$delay + $tau * log($lead / (1.0 - 0.98 * $share))}
+}
+set pin_hg [pin_hg_settle 5.0 30.0 [expr {337.5 - 48.8}]]
+set pin_bp [expr {0.4 * 2.0}]
+set pin_off [expr {max([fall_settle 3.0 10.0 2.5 2.5], [fall_settle 3.0 15.0 3.0 3.0])}]
+
+test pin-changes "the changes that the pins make, in order" -body {
+    lmap change [lnameas::pin_changes [pin_table [pin_base]]] {
+        list [format %.2f [expr {[lindex $change 0] * 1e9}]] [lindex $change 1]
+    }
+} -result {{43.80 high_gain} {343.80 off} {394.75 bypass} {443.80 off} {468.80 high_gain}}
+
+test pin-settle-base "every settle time of the base sequence" -body {
+    set figures [pin_figures [pin_base]]
+    misses $figures [dict create hg_settle_pin_ns [list $pin_hg 0.01] \
+        bp_settle_pin_ns [list $pin_bp 0.001] off_settle_pin_ns [list $pin_off 0.01] pin_changes {5 0}]
+} -result {}
+
+test pin-settle-high-gain-second "the slower high-gain change counts when it comes second" -body {
+    set case [pin_base]
+    dict set case first tau1 15e-9
+    dict set case second tau1 30e-9
+    dict get [pin_figures $case] hg_settle_pin_ns
+} -match near -result [list [pin_hg_settle 5.0 30.0 [expr {768.75 - 473.8}]] 0.01]
+
+test pin-settle-stages-swapped "the slower stage sets the settle time, whichever it is" -body {
+    set case [pin_base]
+    dict set case first tau1 20e-9
+    dict set case first tau2 30e-9
+    dict get [pin_figures $case] hg_settle_pin_ns
+} -match near -result [list $pin_hg 0.01]
+
+test pin-settle-later-bias "a bias that turns on 10 ns later reads 10 ns later" -body {
+    set case [pin_base]
+    dict set case delay 15e-9
+    dict get [pin_figures $case] hg_settle_pin_ns
+} -match near -result [list [pin_hg_settle 15.0 30.0 [expr {337.5 - 58.8}]] 0.01]
+
+test pin-settle-bypass-slow "byp_on rising over 10 ns settles at 4 ns" -body {
+    set case [pin_base]
+    dict set case byp_rise 10e-9
+    dict get [pin_figures $case] bp_settle_pin_ns
+} -match near -result {4.0 0.001}
+
+test pin-settle-off-stages-swapped "the slower fall sets the off settle time, whichever stage it is" -body {
+    set case [pin_base]
+    dict set case fall1 15e-9
+    dict set case fall2 10e-9
+    dict get [pin_figures $case] off_settle_pin_ns
+} -match near -result [list $pin_off 0.01]
+
+test pin-settle-off-later "a fall that starts 2 ns later reads 2 ns later" -body {
+    set case [pin_base]
+    dict set case off 5e-9
+    dict get [pin_figures $case] off_settle_pin_ns
+} -match near -result [list [expr {$pin_off + 2.0}] 0.01]
+
+test refuse-pin-off-unsettled "a fall that outlasts the off segment is refused" -body {
+    set case [pin_base]
+    dict set case fall1 30e-9
+    pin_figures $case
+} -returnCodes error -match glob -result "*change into off at 343.8 ns has not settled*"
+
+test refuse-pin-unsettled "a high-gain current that never settles is refused" -body {
+    set case [pin_base]
+    dict set case first tau1 400e-9
+    pin_figures $case
+} -returnCodes error -match glob -result "*ie1 still drifts*"
+
+test refuse-pin-closed "bias_off low with byp_on high is refused" -body {
+    set case [pin_base]
+    set table [pin_table $case]
+    set times [dict get $table scale]
+    set values [lmap time $times value [dict get $table columns byp_on] {
+        expr {$time > 200e-9 && $time < 210e-9 ? 1.2 : $value}
+    }]
+    dict set table columns byp_on $values
+    lnameas::pin_settle_figures $table $period
+} -returnCodes error -match glob -result "*bias_off is low and byp_on high at 200*"
+
+test refuse-pin-no-bypass "a run that never reaches bypass is refused" -body {
+    set table [pin_table [pin_base]]
+    dict set table columns byp_on [lrepeat [dict get $table rows] 0.0]
+    lnameas::pin_settle_figures $table $period
+} -returnCodes error -match glob -result "*never change into bypass*"
+
+test refuse-pin-short "a run of a few rows is refused" -body {
+    set table [pin_table [pin_base]]
+    dict set table scale [lrange [dict get $table scale] 0 9]
+    lnameas::pin_settle_figures $table $period
+} -returnCodes error -match glob -result "*too few for a mode sequence*"
+
+test refuse-pin-column "a run without ie2 is refused" -body {
+    set table [pin_table [pin_base]]
+    dict unset table columns ie2
+    dict set table names [lsearch -all -inline -not [dict get $table names] ie2]
+    lnameas::pin_settle_figures $table $period
+} -returnCodes error -match glob -result "*no column ie2*"
+
+test refuse-pin-period "a clock period that is no number is refused" -body {
+    lnameas::pin_settle_figures [pin_table [pin_base]] 12.5ns
+} -returnCodes error -match glob -result "*clock period must be a positive number*"
+
+test refuse-pin-garbled "a garbled model_modes.dat is refused" -body {
+    set folder [file join $scratch pin-garbled]
+    file mkdir $folder
+    write_text [file join $folder model_modes.dat] " time  bias_off  byp_on  byp_iso  vcc  ie1  ie2\n 0.0  1.2  0.0  1.2  1.2  0.0  0.0\n 1e-10  1.2  0.0  1.2  1.2  0.0  0.0.1\n"
+    lnameas::pin_settle_figures [lnameas::read_table [file join $folder model_modes.dat]] $period
+} -returnCodes error -match glob -result "*0.0.1*"
+
 # Off current from the operating point
 puts "testing the off current from the operating point"
 

@@ -40,7 +40,6 @@ gate to drain under 1.32 V with RF
 on b1 and dt, divider idle in off} 700 260 0 0 0.25 0.25 {}
 T {mirror stops} -160 560 0 0 0.35 0.35 {}
 T {10 um, sink 0.25 mA at about 20 mV} -40 620 0 0 0.25 0.25 {}
-T {wire load estimates} 420 560 0 0 0.35 0.35 {}
 T {sequencer rail} 1000 200 0 0 0.35 0.35 {}
 T {~50 ohm and ~2 pF, the cells'
 edges draw from Cctrl and not
@@ -100,20 +99,6 @@ C {lab_pin.sym} 100 -70 0 0 {name=l23 lab=gate_b}
 C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=Rgi w=0.5e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -130 0 0 {name=l24 lab=byp_iso}
 C {lab_pin.sym} 200 -70 0 0 {name=l25 lab=gate_iso}
-C {sg13g2_pr/rppd.sym} 300 -40 0 0 {name=Rgi2 w=0.5e-6 l=480e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -70 0 0 {name=l71 lab=gate_iso}
-C {lab_pin.sym} 300 -10 0 0 {name=l72 lab=bias_off}
-C {sg13g2_pr/rppd.sym} 440 -100 0 0 {name=Rna w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 440 -130 0 0 {name=l26 lab=na}
-C {lab_pin.sym} 440 -70 0 0 {name=l27 lab=vch}
-C {sg13g2_pr/rppd.sym} 540 -100 0 0 {name=Rmid w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 540 -130 0 0 {name=l28 lab=mid}
-C {lab_pin.sym} 540 -70 0 0 {name=l29 lab=vch}
-C {sg13g2_pr/rppd.sym} 640 -100 0 0 {name=Rnb w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 -130 0 0 {name=l30 lab=nb}
-C {lab_pin.sym} 640 -70 0 0 {name=l31 lab=vch}
-C {sg13g2_pr/rppd.sym} 800 -160 0 0 {name=Rtop w=0.5e-6 l=115.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -190 0 0 {name=l32 lab=byp_on}
 C {lab_pin.sym} 800 -130 0 0 {name=l33 lab=vch}
 C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=Rbottom w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -70 0 0 {name=l34 lab=vss}
@@ -130,15 +115,9 @@ C {lab_pin.sym} 460 290 0 1 {name=l41 lab=dt}
 C {lab_pin.sym} 420 320 0 0 {name=l42 lab=gd}
 C {lab_pin.sym} 460 350 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 460 320 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/rppd.sym} 560 440 0 0 {name=Rdt w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 410 0 0 {name=l45 lab=dt}
-C {lab_pin.sym} 560 470 0 0 {name=l46 lab=vss}
 C {sg13g2_pr/rppd.sym} 700 380 0 0 {name=Rgd1 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 350 0 0 {name=l47 lab=bias_off}
 C {lab_pin.sym} 700 410 0 0 {name=l48 lab=gd}
-C {sg13g2_pr/rppd.sym} 700 470 0 0 {name=Rgd2 w=0.5e-6 l=480e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 500 0 0 {name=l49 lab=byp_iso}
-C {lab_pin.sym} 700 440 0 0 {name=l50 lab=gd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 680 0 0 {name=Sr1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 650 0 1 {name=l51 lab=iref1}
 C {lab_pin.sym} 0 680 0 0 {name=l52 lab=gd}
@@ -149,21 +128,115 @@ C {lab_pin.sym} 220 650 0 1 {name=l55 lab=iref2}
 C {lab_pin.sym} 180 680 0 0 {name=l56 lab=gd}
 C {lab_pin.sym} 220 710 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 220 680 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 440 640 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 440 610 0 0 {name=l59 lab=na}
-C {lab_pin.sym} 440 670 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 640 0 0 {name=Cw2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 520 610 0 0 {name=l61 lab=mid}
-C {lab_pin.sym} 520 670 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 640 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 610 0 0 {name=l63 lab=nb}
-C {lab_pin.sym} 600 670 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 680 640 0 0 {name=Cw4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 680 610 0 0 {name=l65 lab=dt}
-C {lab_pin.sym} 680 670 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 640 0 0 {name=Cw5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 760 610 0 0 {name=l67 lab=b1}
-C {lab_pin.sym} 760 670 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 640 0 0 {name=Cw6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 610 0 0 {name=l69 lab=gd}
-C {lab_pin.sym} 840 670 0 0 {name=l70 lab=vss}
+T {Rgi2, 12 segments of 40 um} -160 830 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -40 900 0 0 {name=Rgi2_0 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -40 870 0 0 {name=l201 lab=gate_iso}
+C {lab_pin.sym} -40 930 0 0 {name=l202 lab=rgi2_1}
+C {sg13g2_pr/rppd.sym} 40 900 0 0 {name=Rgi2_1 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 870 0 0 {name=l203 lab=rgi2_1}
+C {lab_pin.sym} 40 930 0 0 {name=l204 lab=rgi2_2}
+C {sg13g2_pr/rppd.sym} 120 900 0 0 {name=Rgi2_2 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 870 0 0 {name=l205 lab=rgi2_2}
+C {lab_pin.sym} 120 930 0 0 {name=l206 lab=rgi2_3}
+C {sg13g2_pr/rppd.sym} 200 900 0 0 {name=Rgi2_3 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 870 0 0 {name=l207 lab=rgi2_3}
+C {lab_pin.sym} 200 930 0 0 {name=l208 lab=rgi2_4}
+C {sg13g2_pr/rppd.sym} 280 900 0 0 {name=Rgi2_4 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 870 0 0 {name=l209 lab=rgi2_4}
+C {lab_pin.sym} 280 930 0 0 {name=l210 lab=rgi2_5}
+C {sg13g2_pr/rppd.sym} 360 900 0 0 {name=Rgi2_5 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 870 0 0 {name=l211 lab=rgi2_5}
+C {lab_pin.sym} 360 930 0 0 {name=l212 lab=rgi2_6}
+C {sg13g2_pr/rppd.sym} 440 900 0 0 {name=Rgi2_6 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 870 0 0 {name=l213 lab=rgi2_6}
+C {lab_pin.sym} 440 930 0 0 {name=l214 lab=rgi2_7}
+C {sg13g2_pr/rppd.sym} 520 900 0 0 {name=Rgi2_7 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 870 0 0 {name=l215 lab=rgi2_7}
+C {lab_pin.sym} 520 930 0 0 {name=l216 lab=rgi2_8}
+C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=Rgi2_8 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 870 0 0 {name=l217 lab=rgi2_8}
+C {lab_pin.sym} 600 930 0 0 {name=l218 lab=rgi2_9}
+C {sg13g2_pr/rppd.sym} 680 900 0 0 {name=Rgi2_9 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 870 0 0 {name=l219 lab=rgi2_9}
+C {lab_pin.sym} 680 930 0 0 {name=l220 lab=rgi2_10}
+C {sg13g2_pr/rppd.sym} 760 900 0 0 {name=Rgi2_10 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 870 0 0 {name=l221 lab=rgi2_10}
+C {lab_pin.sym} 760 930 0 0 {name=l222 lab=rgi2_11}
+C {sg13g2_pr/rppd.sym} 840 900 0 0 {name=Rgi2_11 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 870 0 0 {name=l223 lab=rgi2_11}
+C {lab_pin.sym} 840 930 0 0 {name=l224 lab=bias_off}
+T {Rna, 2 segments of 40 um} -160 950 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -40 1020 0 0 {name=Rna_0 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -40 990 0 0 {name=l225 lab=na}
+C {lab_pin.sym} -40 1050 0 0 {name=l226 lab=rna_1}
+C {sg13g2_pr/rppd.sym} 40 1020 0 0 {name=Rna_1 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 990 0 0 {name=l227 lab=rna_1}
+C {lab_pin.sym} 40 1050 0 0 {name=l228 lab=vch}
+T {Rmid, 2 segments of 40 um} -160 1070 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -40 1140 0 0 {name=Rmid_0 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -40 1110 0 0 {name=l229 lab=mid}
+C {lab_pin.sym} -40 1170 0 0 {name=l230 lab=rmid_1}
+C {sg13g2_pr/rppd.sym} 40 1140 0 0 {name=Rmid_1 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 1110 0 0 {name=l231 lab=rmid_1}
+C {lab_pin.sym} 40 1170 0 0 {name=l232 lab=vch}
+T {Rnb, 2 segments of 40 um} -160 1190 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -40 1260 0 0 {name=Rnb_0 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -40 1230 0 0 {name=l233 lab=nb}
+C {lab_pin.sym} -40 1290 0 0 {name=l234 lab=rnb_1}
+C {sg13g2_pr/rppd.sym} 40 1260 0 0 {name=Rnb_1 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 1230 0 0 {name=l235 lab=rnb_1}
+C {lab_pin.sym} 40 1290 0 0 {name=l236 lab=vch}
+T {Rtop, 3 segments of 38.4 um} -160 1310 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -40 1380 0 0 {name=Rtop_0 w=0.5e-6 l=3.84e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -40 1350 0 0 {name=l237 lab=byp_on}
+C {lab_pin.sym} -40 1410 0 0 {name=l238 lab=rtop_1}
+C {sg13g2_pr/rppd.sym} 40 1380 0 0 {name=Rtop_1 w=0.5e-6 l=3.84e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 1350 0 0 {name=l239 lab=rtop_1}
+C {lab_pin.sym} 40 1410 0 0 {name=l240 lab=rtop_2}
+C {sg13g2_pr/rppd.sym} 120 1380 0 0 {name=Rtop_2 w=0.5e-6 l=3.84e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 1350 0 0 {name=l241 lab=rtop_2}
+C {lab_pin.sym} 120 1410 0 0 {name=l242 lab=vch}
+T {Rdt, 2 segments of 40 um} -160 1430 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -40 1500 0 0 {name=Rdt_0 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -40 1470 0 0 {name=l243 lab=dt}
+C {lab_pin.sym} -40 1530 0 0 {name=l244 lab=rdt_1}
+C {sg13g2_pr/rppd.sym} 40 1500 0 0 {name=Rdt_1 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 1470 0 0 {name=l245 lab=rdt_1}
+C {lab_pin.sym} 40 1530 0 0 {name=l246 lab=vss}
+T {Rgd2, 12 segments of 40 um} -160 1550 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -40 1620 0 0 {name=Rgd2_0 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -40 1590 0 0 {name=l247 lab=byp_iso}
+C {lab_pin.sym} -40 1650 0 0 {name=l248 lab=rgd2_1}
+C {sg13g2_pr/rppd.sym} 40 1620 0 0 {name=Rgd2_1 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 40 1590 0 0 {name=l249 lab=rgd2_1}
+C {lab_pin.sym} 40 1650 0 0 {name=l250 lab=rgd2_2}
+C {sg13g2_pr/rppd.sym} 120 1620 0 0 {name=Rgd2_2 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 1590 0 0 {name=l251 lab=rgd2_2}
+C {lab_pin.sym} 120 1650 0 0 {name=l252 lab=rgd2_3}
+C {sg13g2_pr/rppd.sym} 200 1620 0 0 {name=Rgd2_3 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1590 0 0 {name=l253 lab=rgd2_3}
+C {lab_pin.sym} 200 1650 0 0 {name=l254 lab=rgd2_4}
+C {sg13g2_pr/rppd.sym} 280 1620 0 0 {name=Rgd2_4 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 1590 0 0 {name=l255 lab=rgd2_4}
+C {lab_pin.sym} 280 1650 0 0 {name=l256 lab=rgd2_5}
+C {sg13g2_pr/rppd.sym} 360 1620 0 0 {name=Rgd2_5 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 1590 0 0 {name=l257 lab=rgd2_5}
+C {lab_pin.sym} 360 1650 0 0 {name=l258 lab=rgd2_6}
+C {sg13g2_pr/rppd.sym} 440 1620 0 0 {name=Rgd2_6 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 1590 0 0 {name=l259 lab=rgd2_6}
+C {lab_pin.sym} 440 1650 0 0 {name=l260 lab=rgd2_7}
+C {sg13g2_pr/rppd.sym} 520 1620 0 0 {name=Rgd2_7 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1590 0 0 {name=l261 lab=rgd2_7}
+C {lab_pin.sym} 520 1650 0 0 {name=l262 lab=rgd2_8}
+C {sg13g2_pr/rppd.sym} 600 1620 0 0 {name=Rgd2_8 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1590 0 0 {name=l263 lab=rgd2_8}
+C {lab_pin.sym} 600 1650 0 0 {name=l264 lab=rgd2_9}
+C {sg13g2_pr/rppd.sym} 680 1620 0 0 {name=Rgd2_9 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 1590 0 0 {name=l265 lab=rgd2_9}
+C {lab_pin.sym} 680 1650 0 0 {name=l266 lab=rgd2_10}
+C {sg13g2_pr/rppd.sym} 760 1620 0 0 {name=Rgd2_10 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 1590 0 0 {name=l267 lab=rgd2_10}
+C {lab_pin.sym} 760 1650 0 0 {name=l268 lab=rgd2_11}
+C {sg13g2_pr/rppd.sym} 840 1620 0 0 {name=Rgd2_11 w=0.5e-6 l=4e-05 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 1590 0 0 {name=l269 lab=rgd2_11}
+C {lab_pin.sym} 840 1650 0 0 {name=l270 lab=gd}

@@ -35,43 +35,59 @@ The drawn core (`make layout`, picture by `make layout-png`) is 462 by
 left, the output at the right, and the coil terminals are TopMetal2 pins on
 the lower edge.
 
+![Layout of lna_mode](doc/lna_mode_layout.png)
+
+lna_mode (`layout/lna_mode.tcl`) is drawn as a block of its own, 459.6 by
+142.0 µm (65,263 µm²), to be placed below the core. Its rfin, iref1, b1,
+iref2, c2 and rfout pins are on TopMetal2 along its upper edge, facing the
+core's ports, and its control pins, vcc and vdd_ctrl are on its lower edge.
+The two series switches sit side by side in one isolated p-well. Magic
+extracts 521 fF of wiring once its floating pieces of metal are folded into
+the other nets (`make layout`). The sequencer lna_ctrl, placed and routed by
+`make flow`, is 140 by 140 µm with its power ring (19,600 µm²), with 59 cells
+of 1085 µm².
+
 ## Results
 
 Every row of the specification is met on the schematic and on the extracted
-core with its lumped coils, with lna_mode attached and held in high gain. The
-schematic column comes from
-`signoff sim signoff/lna.toml sp noise large supply power --schematic`, and
-the extracted column from `signoff run signoff/lna.toml`, both run on
-2026-12-24 with signoff 1.6c. lna_mode is simulated from its schematic in
-both. Each cell gives the worst figure over the four corners with its corner,
-then the typical figure (tt, 1.2 V, 27 °C).
+blocks, with the lumped coils and lna_mode held in high gain. The schematic
+column comes from
+`signoff sim signoff/lna.toml sp noise large supply power --schematic`, with
+both lna_core and lna_mode from their schematics, and the extracted column
+from `signoff run signoff/lna.toml`, with both drawn and extracted, both run
+on 2026-12-24 with signoff 1.6c. Each cell gives the worst figure over the
+four corners with its corner, then the typical figure (tt, 1.2 V, 27 °C).
 
 | row | limit | schematic, worst | schematic, tt | extracted, worst | extracted, tt |
 |---|---|---|---|---|---|
-| NF at 5.25 GHz | ≤ 3.5 dB | 2.02 dB, slow_hot | 1.55 dB | 2.18 dB, slow_hot | 1.65 dB |
-| S21, 5.15 to 5.35 GHz | ≥ 13 dB | 16.46 dB, slow_hot | 17.77 dB | 15.94 dB, slow_hot | 17.31 dB |
-| S11, 5.15 to 5.35 GHz | ≤ -10 dB | -11.36 dB, fast_cold | -13.10 dB | -12.70 dB, slow_hot | -13.89 dB |
-| gain drop at -22 dBm | ≤ 1 dB | 0.308 dB, slow_hot | 0.224 dB | 0.277 dB, slow_hot | 0.203 dB |
-| S21 drop from 1.32 V to 1.08 V | ≤ 1.5 dB | 0.133 dB, slow_hot | 0.111 dB | 0.151 dB, slow_hot | 0.126 dB |
+| NF at 5.25 GHz | ≤ 3.5 dB | 2.02 dB, slow_hot | 1.54 dB | 2.21 dB, slow_hot | 1.69 dB |
+| S21, 5.15 to 5.35 GHz | ≥ 13 dB | 16.46 dB, slow_hot | 17.77 dB | 16.09 dB, slow_hot | 17.46 dB |
+| S11, 5.15 to 5.35 GHz | ≤ -10 dB | -11.40 dB, fast_cold | -13.28 dB | -12.74 dB, fast_cold | -14.21 dB |
+| gain drop at -22 dBm | ≤ 1 dB | 0.322 dB, slow_hot | 0.235 dB | 0.275 dB, slow_hot | 0.196 dB |
+| S21 drop from 1.32 V to 1.08 V | ≤ 1.5 dB | 0.136 dB, slow_hot | 0.113 dB | 0.135 dB, slow_hot | 0.108 dB |
 | power | ≤ 10 mW | | 7.32 mW | | 7.32 mW |
-| largest \|vc - ve\| at 1.32 V and -22 dBm | ≤ 1.6 V | 1.518 V, fast_cold | 1.422 V | 1.498 V, fast_cold | 1.400 V |
-| K, 0.5 to 15 GHz | > 1 | 2.07, slow_cold | 2.20 | 2.30, slow_cold | 2.46 |
-| \|Δ\|, 0.5 to 15 GHz | < 1 | 0.830, slow_cold | 0.825 | 0.884, slow_cold | 0.884 |
-| S21 over 10 mismatch samples | ≥ 13 dB | | | | 17.13 dB |
+| largest \|vc - ve\| at 1.32 V and -22 dBm | ≤ 1.6 V | 1.518 V, fast_cold | 1.421 V | 1.512 V, fast_cold | 1.411 V |
+| K, 0.5 to 15 GHz | > 1 | 2.08, slow_cold | 2.20 | 2.15, slow_cold | 2.31 |
+| \|Δ\|, 0.5 to 15 GHz | < 1 | 0.830, slow_cold | 0.825 | 0.890, fast_cold | 0.890 |
+| S21 over 10 mismatch samples | ≥ 13 dB | | | | 17.29 dB |
 | power over 10 mismatch samples | ≤ 10 mW | | | | 7.71 mW |
-| NF on the extracted core (stretch) | ≤ 2.7 dB | | | 2.18 dB, slow_hot | 1.65 dB |
-| IIP3, tones at 5.20 and 5.25 GHz (stretch) | ≥ -10 dBm | | | -7.34 dBm, fast_cold | -6.48 dBm |
-| model gain against the transistors at -22 dBm | ≤ 0.5 dB | | | 0.018 dB, slow_hot | 0.007 dB |
+| NF on the extracted core (stretch) | ≤ 2.7 dB | | | 2.21 dB, slow_hot | 1.69 dB |
+| IIP3, tones at 5.20 and 5.25 GHz (stretch) | ≥ -10 dBm | | | -7.07 dBm, fast_cold | -6.33 dBm |
+| model gain against the transistors at -22 dBm | ≤ 0.5 dB | | | 0.025 dB, slow_hot | 0.008 dB |
 
-The last row compares the behavioural model with the extracted core.
+The last row compares the behavioural model with the extracted blocks.
 
-`signoff run signoff/lna.toml` gives SIGNOFF OPEN: every row that is built is
-met, the five rows of the control logic's bench, reset test and flow stand
-open in `signoff/pending` as not built yet, and the faults le1_unit,
-bias2_ratio and iso_swapped are caught. `signoff run signoff/lna_core.toml`
-gives SIGNOFF PASS: DRC clean, LVS matched, K of at least 2.31 on the
-extracted core alone with the coils, and the pins_swapped fault caught. The
-datasheet, `doc/datasheet.rst`, gives every figure against supply and corner.
+`signoff run signoff/lna.toml` gives SIGNOFF PASS: every row is met on both
+extracted blocks, the sequencer's five rows among them, and the faults
+le1_unit, bias2_ratio, iso_swapped and iso_late are caught.
+`signoff run signoff/lna_core.toml` gives SIGNOFF PASS: DRC clean, LVS
+matched, K of at least 2.31 on the extracted core alone with the coils, and
+the pins_swapped fault caught. `signoff run signoff/lna_mode.toml` gives
+SIGNOFF OPEN: DRC clean, the extraction matched to the schematic and the
+path's S21 in bypass of -1.92 to -2.43 dB between 50 Ω ports against
+-7.4 dB, with the LVS item open in `signoff/pending` because signoff can't
+read the isolbox (see What is open). The datasheet, `doc/datasheet.rst`,
+gives every figure against supply and corner.
 
 The gain peaks in band, at 4.97 to 5.30 GHz over the corners, and S21 at
 2.45 GHz is at least 17.6 dB under the in-band minimum (extracted, `make
@@ -83,14 +99,21 @@ source is close to its noise match.
 
 `model/lna_model.sv` is a real-number complex-envelope model for chip
 simulations, y = G·x·(1 - k3·|x|²) plus the amplifier's own noise, where x
-is the peak incident envelope and the sample rate FS is a parameter. The
-model bench (`model` in `signoff/lna.toml`) fits G, k3 and the noise density
-on the extracted core at each corner and writes them as an instance line,
+is the peak incident envelope and the sample rate FS is a parameter. It
+follows the gain step from its bias_off and byp_on inputs, with G, k3 and
+the noise density of high gain and of bypass, the isolation in off, and the
+settle time of each mode after the last pin edge. The model bench (`model` in
+`signoff/lna.toml`) fits every parameter on the extracted blocks at each
+corner and writes them as an instance line,
 `build/signoff/lna/spec/model/CORNER/lna_model_parameters.sv`. It then runs
 the model in Icarus and holds it against the transistors. On the extracted
-core with lna_mode in high gain the model's gain at -22 dBm is within 0.003
-to 0.018 dB of the transistors' and its NF with a noisy 290 K input within
-0.012 to 0.016 dB (`signoff run signoff/lna.toml`, 2026-12-24). The cubic term under-predicts
+blocks the model's gain at -22 dBm in high gain is within 0.002 to 0.025 dB
+of the transistors', its NF with a noisy 290 K input within 0.014 to
+0.016 dB, and its gain at 0 dBm in bypass within 0.0001 to 0.0017 dB
+(`signoff run signoff/lna.toml`, 2026-12-24). The settle times are taken from
+a transient whose control pins are driven through 50 Ω in lna_ctrl's order:
+125 to 150 ns into high gain, 0.04 ns into bypass and 18 to 21 ns into off,
+from the pin edge that completes the change. The cubic term under-predicts
 compression above -28 dBm, so the model is optimistic above -22 dBm. The
 datasheet gives the parameters of every corner. `model/lna_model_tb.sv` is
 its self-checking testbench, run by `make test`.
@@ -149,8 +172,36 @@ with Yosys onto the kit's sg13g2 cells (typical Liberty) into
 `build/ctrl/lna_ctrl.v` and types it onto the cells' SPICE subcircuits by pin
 name into `build/ctrl/lna_ctrl.spice` (`scripts/ctrl_spice.tcl`). With SETTLE
 of 16 and OFF_WAIT of 3 it maps onto 48 cells of 967 µm² (`make ctrl`,
-2026-12-24). The logic's own bench, reset test and OpenROAD flow are not
-built yet, and their five locked rows stand open in `signoff/pending`.
+2026-12-24).
+
+The sequencer is signed off through two benches of `signoff/lna.toml`. The
+ctrl bench runs `benches/ctrl_tb.sv` in Icarus on the RTL and on the
+synthesised netlist with the kit's cell models, with the behavioural model in
+its modes. It checks the path rule on every cycle, the order and cycle
+counts of every sequence, the restart on a request during a wait, every mode
+code including 11, and that the model's gain is final whenever ready is high.
+The model is given the settle times that the sequencer is built to cover:
+SETTLE periods over 1.25 into high gain, one period over 1.25 into bypass,
+and into off the shorter of OFF_WAIT and two periods over 1.25, because from
+bypass ready rises two cycles after byp_on falls. Its reset test holds rst_n
+low and counts outputs that are unknown or floating. The flow bench places
+and routes lna_ctrl with the stock OpenROAD flow on the ihp-sg13g2 platform
+(`flow/lna_ctrl/`, `make flow`) at 80 MHz with a 5 % derate, and times it at
+the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners.
+
+| figure | limit | value |
+|---|---|---|
+| failed checks, RTL and netlist (2370 checks) | 0 | 0 |
+| unknown outputs in reset, RTL and netlist | 0 | 0 |
+| setup slack, slow and fast | ≥ 0 | 8.922 ns and 9.490 ns |
+| hold slack, slow and fast | ≥ 0 | 0.347 ns and 0.085 ns |
+| route violations | 0 | 0 |
+| cells after the flow, cell area, core area | | 59, 1085 µm², 9435 µm² |
+
+These come from `signoff sim signoff/lna.toml ctrl flow` (2026-12-24). The
+flow's own synthesis gives 59 cells where `make ctrl` gives 48, and the core
+is about 100 µm square to hold the power ring. Its GDS is
+`build/gds/lna_ctrl.gds`, a block of its own beside the core.
 
 lna_mode sinks both reference currents to vss while the bias is off, so they
 still flow in off and bypass. Gate them at their source if you need those
@@ -158,32 +209,38 @@ still flow in off and bypass. Gate them at their source if you need those
 
 ### Results of the gain step
 
-Every mode row is met at every corner on the extracted core with lna_mode
-from its schematic (`signoff run signoff/lna.toml`, 2026-12-24). The peaks
-are taken at 1.32 V, and the other bypass figures at the corner's own supply.
+Every mode row is met at every corner with lna_core and lna_mode drawn and
+extracted (`signoff run signoff/lna.toml`, 2026-12-24). The peaks are taken
+at 1.32 V, and the other bypass figures at the corner's own supply. The
+settling, margin and off rows come from the modes bench, which also runs
+lna_ctrl on the kit's standard cells from their SPICE netlists, so signoff
+labels them as schematic figures.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| bypass S21, 5.15 to 5.35 GHz | ≥ -8 dB | -5.40 dB | -6.72 dB | -6.18 dB | -4.86 dB |
-| step, S21 in high gain less bypass at 5.25 GHz | ≥ 18 dB | 22.67 dB | 22.68 dB | 23.27 dB | 22.88 dB |
-| bypass S11, 5.15 to 5.35 GHz | ≤ -10 dB | -19.56 dB | -17.55 dB | -18.50 dB | -19.04 dB |
-| off S21, 5.15 to 5.35 GHz | ≤ -20 dB | -44.86 dB | -41.40 dB | -43.55 dB | -47.45 dB |
-| bypass gain drop at 0 dBm | ≤ 1 dB | 0.043 dB | 0.126 dB | 0.130 dB | 0.013 dB |
-| bypass IIP3 | ≥ +10 dBm | 22.1 dBm | 17.1 dBm | 16.8 dBm | 27.1 dBm |
-| largest \|vc - ve\| in bypass at 0 dBm | ≤ 1.6 V | 1.512 V | 1.505 V | 1.509 V | 1.523 V |
-| largest voltage across a MOS of lna_mode | ≤ 1.32 V | 1.295 V | 1.307 V | 1.296 V | 1.288 V |
-| high-gain settling | ≤ 400 ns | 134.1 ns | 124.7 ns | 149.4 ns | 130.3 ns |
-| bypass settling | ≤ 100 ns | 52.3 ns | 53.8 ns | 53.4 ns | 51.1 ns |
-| ready margin | ≥ 0 | 10.4 ns | 8.9 ns | 9.4 ns | 11.5 ns |
+| bypass S21, 5.15 to 5.35 GHz | ≥ -8 dB | -5.51 dB | -6.80 dB | -6.26 dB | -4.98 dB |
+| step, S21 in high gain less bypass at 5.25 GHz | ≥ 18 dB | 22.96 dB | 22.94 dB | 23.54 dB | 23.17 dB |
+| bypass S11, 5.15 to 5.35 GHz | ≤ -10 dB | -23.57 dB | -20.49 dB | -22.07 dB | -21.79 dB |
+| off S21, 5.15 to 5.35 GHz | ≤ -20 dB | -42.06 dB | -39.05 dB | -40.96 dB | -44.25 dB |
+| bypass gain drop at 0 dBm | ≤ 1 dB | 0.040 dB | 0.113 dB | 0.118 dB | 0.013 dB |
+| bypass IIP3 | ≥ +10 dBm | 22.3 dBm | 17.5 dBm | 17.2 dBm | 27.1 dBm |
+| largest \|vc - ve\| in bypass at 0 dBm | ≤ 1.6 V | 1.510 V | 1.503 V | 1.507 V | 1.520 V |
+| largest voltage across a MOS of lna_mode | ≤ 1.32 V | 1.294 V | 1.305 V | 1.294 V | 1.286 V |
+| model gain against the transistors in bypass at 0 dBm | ≤ 0.5 dB | 0.0009 dB | 0.0013 dB | 0.0001 dB | 0.0017 dB |
+| high-gain settling | ≤ 400 ns | 135.9 ns | 126.4 ns | 150.6 ns | 132.1 ns |
+| bypass settling | ≤ 100 ns | 52.7 ns | 54.6 ns | 54.0 ns | 51.3 ns |
+| ready margin | ≥ 0 | 10.0 ns | 8.2 ns | 8.7 ns | 11.3 ns |
 | path closed across a biased amplifier | 0 | 0 | 0 | 0 | 0 |
 | bypass power, references included | ≤ 1.0 mW | 0.662 mW | | | |
 | own vcc current in off, references aside | ≤ 1 µA | 0.005 µA | 0.001 µA | 0.001 µA | 0.027 µA |
 
-In high gain lna_mode costs 0.074 dB of NF and adds 0.27 dB of S21 at tt
-against the core alone (mode_cost bench, held by `make budget` to 0.1 dB and
-0.3 dB). The bypass NF is close to the path's loss, 4.86 dB at tt and 3.82 to 6.84 dB
-over the corners (bypass bench,
-printed and not held). The collector currents are judged on their mean over
+In high gain the drawn lna_mode costs 0.116 dB of NF and adds 0.44 dB of
+S21 at tt against the core alone (mode_cost bench on the extracted blocks,
+held by `make budget` to the plan's 0.1 dB and 0.3 dB). The NF cost misses
+the plan's budget, which stands in `signoff/pending` with three attempts;
+from its schematic lna_mode cost 0.074 dB. The bypass NF is close to the
+path's loss, 4.91 dB at tt and 3.88 to 6.87 dB over the corners (bypass
+bench, printed and not held). The collector currents are judged on their mean over
 one clock period, because every edge of the logic kicks them through the
 shared supply for about a nanosecond, and the off current is taken from an
 operating point in reset. `doc/design_notes.rst` gives the bypass sweep, the
@@ -231,9 +288,9 @@ Q1 at 2.68 to 2.88 mA with a coil of 0.01 Ω.
 You need ngspice 45, xschem, Magic, KLayout with its Python module (found
 through `PYTHON_EXE`), Icarus Verilog (`iverilog` and `vvp`), Tcl 8.6 with
 tcllib, gnuplot (Debian's gnuplot-nox), GNU make, patch and rsync, the IHP
-SG13G2 PDK under `PDK_ROOT`, Yosys with its built-in `read_slang`, the stock
-OpenROAD flow's ihp-sg13g2 platform under `FLOW_HOME` (for its list of cells
-not to use), and `signoff`, the project's sign-off command,
+SG13G2 PDK under `PDK_ROOT`, Yosys with its built-in `read_slang`, OpenROAD with
+the stock OpenROAD flow's ihp-sg13g2 platform under `FLOW_HOME` (for the
+sequencer's place and route, and for its list of cells not to use), and `signoff`, the project's sign-off command,
 which is a tool this project needs and does not hold. Three commands do the
 work:
 
@@ -248,19 +305,20 @@ installs the Debian packages that are missing). Other targets are:
 |---|---|
 | `make netlist` | netlists the leaves and writes the LVS netlist of lna_core |
 | `make ctrl` | synthesises lna_ctrl and types its gate-level netlist for ngspice |
+| `make flow` | places and routes lna_ctrl with the stock OpenROAD flow into build/gds/lna_ctrl.gds |
 | `make bypass-sweep` | sweeps the bypass path's sizes at slow_hot, outside CI |
 | `make coils` | runs the sp bench with the coils' self-resonance moved, outside CI |
-| `make layout` | draws build/gds/lna_core.gds with Magic from layout/lna_core.tcl |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core |
+| `make layout` | draws build/gds/lna_core.gds and lna_mode.gds with Magic from layout/, and extracts lna_mode into build/pex/lna_mode.spice |
+| `make rules` | measures LU.b and the wide-metal spacing rules on both drawn blocks, and checks lna_mode's isolbox |
 | `make budget` | holds the plan's budgets at every corner |
 | `make crossings` | runs the short benches at the crossing corners, outside CI |
 | `make gopt` | sweeps Q1's noise parameters against its emitter count |
-| `make layout-png` | redraws doc/lna_core_layout.png |
+| `make layout-png` | redraws the layout pictures of lna_core, lna_mode and lna_ctrl in doc/ |
 | `make iip3` | runs the two-tone IIP3 at every corner on the extracted core, for the datasheet |
 | `make datasheet-update` | writes the tables of the runs in build/datasheet into doc/datasheet.rst |
 | `make test` | runs the tcltest suites, the model's testbench among them |
 
-Four faults are planted as patches in `tests/faults/`, each applied by
+Five faults are planted as patches in `tests/faults/`, each applied by
 `signoff` to a copy of the project:
 
 | fault | slip | caught by |
@@ -268,7 +326,8 @@ Four faults are planted as patches in `tests/faults/`, each applied by
 | le1_unit | Le1 entered as 6.5 nH | the s11 row |
 | pins_swapped | the e1 and e2 pin labels exchanged in the layout | LVS of lna_core |
 | bias2_ratio | the stage 2 replica drawn with 8 emitters in place of 2 | the budget check (Q2's current at tt) |
-| iso_swapped | the shunt switch Siso's gate fed from byp_on in place of byp_iso | the bypass_s21 row |
+| iso_swapped | the shunt switch Siso's gate fed from byp_on in place of byp_iso, in the schematic and the layout of lna_mode | the bypass_s21 row |
+| iso_late | the bias turned on at the same edge as byp_on falls, a cycle before byp_iso rises | the ctrl_bench row |
 
 bias2_ratio was first declared on the compression row, which did not catch
 it. Q2 falls only to 1.05 to 1.68 mA, and the worst gain drop is 0.448 dB
@@ -283,14 +342,18 @@ reason, and it is not a sign-off.
 ## What is open
 
 `signoff/pending` lists every figure not yet met, and CI prints it. Every row
-of the specification and every mode row is met. The five locked rows of the
-control logic (its bench around the model, its reset test, setup and hold
-slack and routing) are open because their bench and flow are not built yet.
-Two budgets of the plan are out of reach after three recorded attempts each,
-while every row they serve is met. Ctot at Q1's base is 1.18 to 1.42 pF
-against 0.7 to 0.9 pF, because 60 emitters bring more Cπ and Miller
-capacitance. μ is 1.060 at 15 GHz at tt against 1.1 (1.074 for the core
-alone), because the pad capacitance makes the output nearly lossless there.
+of the specification and every mode row is met, with both blocks drawn and
+extracted. Four budgets of the plan are out of reach after three recorded
+attempts each, while every row they serve is met. Ctot at Q1's base is 1.17
+to 1.40 pF against 0.7 to 0.9 pF, because 60 emitters bring more Cπ and
+Miller capacitance. μ is 1.044 at 15 GHz at tt against 1.1, because the pad
+capacitance makes the output nearly lossless there. With lna_mode drawn,
+Q2's VCE peak at -22 dBm, fast_cold and 1.32 V is 1.512 V against the plan's
+1.5 V (the row's limit is 1.6 V), and lna_mode's NF cost in high gain is
+0.116 dB against 0.1 dB. lna_mode's LVS can't run in signoff 1.6c, whose
+netlist reader refuses the isolbox. Its item stands in `signoff/pending` with
+a reason that starts with "tool:", and `make rules` holds the isolbox that
+the kit's KLayout deck extracts to the schematic's in its place.
 `doc/design_notes.rst` gives the attempts and the crossing-corner results.
 
 ## Layout of the repository
@@ -300,15 +363,16 @@ alone), because the pad capacitance makes the output nearly lossless there.
 | xschem/ | the leaf schematics lna_stage1, lna_stage2, lna_bias and lna_mode |
 | rtl/ | the sequencer lna_ctrl |
 | spice/ | lna_core (the leaves wired), lna (the core with its coils and lna_mode) and the lumped coil |
-| benches/ | one ngspice deck per bench, its Tcl post script in benches/post/, and the model bench with its decks and Icarus drive |
+| benches/ | one ngspice deck per bench, its Tcl post script in benches/post/, the model bench with its decks and Icarus drive, and the sequencer's testbenches and flow script |
 | meas/ | the Tcl measurement package lnameas |
-| layout/ | the Magic Tcl script that draws lna_core |
+| layout/ | the Magic Tcl scripts that draw lna_core and lna_mode |
+| flow/ | the OpenROAD flow configuration of lna_ctrl |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners |
-| scripts/ | netlisting, transistor cells and EXTBlock for the layout, the layout rules, the Q1 sweep, the bypass sweep, the coil sweep, the budget check, the sequencer's synthesis and SPICE typing, and the datasheet generator with its gnuplot scripts |
+| scripts/ | netlisting, transistor cells and EXTBlock for the layout, the extraction of lna_mode, the layout rules and the isolbox check, the Q1 sweep, the bypass sweep, the coil sweep, the budget check, the sequencer's synthesis and SPICE typing, and the datasheet generator with its gnuplot scripts |
 | tests/ | tcltest suites, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | model/ | the SystemVerilog model and its testbench |
-| doc/ | the datasheet with its plots, the design review, the design notes and the layout picture |
+| doc/ | the datasheet with its plots, the design review, the design notes and the layout pictures |
 
 ## Reference
 
