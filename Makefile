@@ -92,23 +92,17 @@ rules: layout
 	tclsh scripts/layout_rules.tcl build/gds/lna_mode.gds lna_mode
 	tclsh scripts/isolbox_check.tcl build/gds/lna_mode.gds build/rules/isolbox
 
-.PHONY: iip3 datasheet datasheet-update
-
-# Run the two-tone intercept at every corner on the extracted core
-iip3:
-	@test -f build/gds/lna_core.gds || { echo "build/gds/lna_core.gds is missing: run make layout first"; exit 1; }
-	signoff sim signoff/lna.toml iip3 --out build/datasheet/iip3 -j 3
+.PHONY: datasheet datasheet-update
 
 # Run the datasheet's runs and check its tables against them
-# The extracted corner figures come from the sign-off run of make check, so
-# it is not repeated here.
+# The extracted corner figures, IIP3 among them, come from the sign-off run
+# of make check, so it is not repeated here.
 datasheet:
 	@test -f build/signoff/lna/report.json || { echo "build/signoff/lna holds no sign-off run: run make check first"; exit 1; }
-	signoff sim signoff/lna.toml sp noise large --at vdd=1.08,1.2,1.32 --samples 0 --out build/datasheet/supply -j 3
-	signoff sim signoff/lna.toml sp noise large supply power --schematic --samples 0 --out build/datasheet/schematic -j 3
-	signoff sim signoff/lna.toml budget --at vdd=1.08 --samples 0 --out build/datasheet/compliance -j 3
+	signoff sim signoff/lna.toml sp noise large --at vdd=1.08,1.2,1.32 --samples 0 --out build/datasheet/supply -j 6
+	signoff sim signoff/lna.toml sp noise large supply power --schematic --samples 0 --out build/datasheet/schematic -j 6
+	signoff sim signoff/lna.toml budget --at vdd=1.08 --samples 0 --out build/datasheet/compliance -j 6
 	signoff sim signoff/lna.toml mode_cost --corner tt --out build/datasheet/mode_cost
-	$(MAKE) --no-print-directory iip3
 	tclsh scripts/datasheet.tcl check
 
 # Write the tables of the runs in build/datasheet into doc/datasheet.rst

@@ -46,8 +46,6 @@ proc datasheet::configure {ci_folder runs_folder {gds_folder build/gds}} {
             command "signoff sim signoff/lna.toml sp noise large --at vdd=1.08,1.2,1.32 --samples 0 --out build/datasheet/supply"] \
         schematic [dict create folder [file join $runs_folder schematic] \
             command "signoff sim signoff/lna.toml sp noise large supply power --schematic --samples 0 --out build/datasheet/schematic"] \
-        iip3 [dict create folder [file join $runs_folder iip3] \
-            command "make iip3"] \
         compliance [dict create folder [file join $runs_folder compliance] \
             command "signoff sim signoff/lna.toml budget --at vdd=1.08 --samples 0 --out build/datasheet/compliance"] \
         mode_cost [dict create folder [file join $runs_folder mode_cost] \
@@ -292,7 +290,7 @@ proc datasheet::block_key {} {
         dict lappend pairs s21 $corner [figure ci sp $corner s21_min_db]
         dict lappend pairs s11 $corner [figure ci sp $corner s11_max_db]
         dict lappend pairs drop $corner [figure ci large $corner gain_drop_db]
-        dict lappend pairs iip3 $corner [figure iip3 iip3 $corner iip3_dbm]
+        dict lappend pairs iip3 $corner [figure ci iip3 $corner iip3_dbm]
     }
     set header {View {NF at 5.25 GHz (dB)} {Lowest S21 in band (dB)} {Highest S11 in band (dB)} {Gain drop at -22 dBm (dB)} {Power at tt (mW)} {IIP3 (dBm)}}
     set row [list extracted \
@@ -302,7 +300,7 @@ proc datasheet::block_key {} {
         [worst_cell highest [dict get $pairs drop] 3] \
         [number [figure ci power tt power_mw] 2] \
         [worst_cell lowest [dict get $pairs iip3] 2]]
-    table "Key figures, worst over the four corners, extracted, from [quoted ci] and, for IIP3, [quoted iip3]" \
+    table "Key figures, worst over the four corners, extracted, from [quoted ci]" \
         $header [list $row]
 }
 
@@ -454,12 +452,12 @@ proc datasheet::block_iip3 {} {
     set pairs {}
     set rows {}
     foreach corner $corners {
-        set values [lmap name $names {figure iip3 iip3 $corner $name}]
+        set values [lmap name $names {figure ci iip3 $corner $name}]
         lappend pairs $corner [lindex $values 2]
         lappend rows [list $corner {*}[lmap value $values {number $value 2}]]
     }
     lappend rows [list worst "" "" [worst_cell lowest $pairs 2] "" ""]
-    table "IIP3 from tones at 5.20 and 5.25 GHz, extracted, from [quoted iip3]" \
+    table "IIP3 from tones at 5.20 and 5.25 GHz, extracted, from the iip3 bench of [quoted ci]" \
         {Corner {IIP3, lower side (dBm)} {IIP3, upper side (dBm)} {IIP3 (dBm)} {Lower product slope (dB/dB)} {Upper product slope (dB/dB)}} $rows
 }
 

@@ -314,7 +314,6 @@ installs the Debian packages that are missing). Other targets are:
 | `make crossings` | runs the short benches at the crossing corners, outside CI |
 | `make gopt` | sweeps Q1's noise parameters against its emitter count |
 | `make layout-png` | redraws the layout pictures of lna_core, lna_mode and lna_ctrl in doc/ |
-| `make iip3` | runs the two-tone IIP3 at every corner on the extracted core, for the datasheet |
 | `make datasheet-update` | writes the tables of the runs in build/datasheet into doc/datasheet.rst |
 | `make test` | runs the tcltest suites, the model's testbench among them |
 
