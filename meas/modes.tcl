@@ -309,6 +309,26 @@ proc lnameas::period_mean {times values period} {
     return $means
 }
 
+# Excess over each settling criterion of a mode, one list per criterion. The
+# high-gain criterion reads the final currents of the segment from ends.
+# A mode has settled once every excess stays negative.
+proc lnameas::settle_excesses {target ends start ie1 ie2 stage1_on stage2_on byp_on vcc} {
+    switch -- $target {
+        high_gain {
+            return [lmap currents [list $ie1 $ie2] final [dict get $ends $start] {
+                lmap current $currents {expr {abs($current - $final) - 0.02 * abs($final)}}
+            }]
+        }
+        bypass {
+            return [list [lmap value $byp_on supply $vcc {expr {0.9 * $supply - $value}}] $stage1_on $stage2_on]
+        }
+        off {
+            return [list [lmap value $byp_on supply $vcc {expr {$value - 0.1 * $supply}}] $stage1_on $stage2_on]
+        }
+    }
+    fail "no settling criterion for the mode $target"
+}
+
 proc lnameas::modes_figures {table} {
     set times [scale $table time]
     foreach name {clk rst_n mode_0 mode_1 bias_off byp_on byp_iso ready vcc vsup isup ie1 ie2 icore} {
@@ -364,21 +384,8 @@ proc lnameas::modes_figures {table} {
     foreach segment $complete {
         set start [dict get $segment start]
         set target [dict get $segment target]
-        switch -- $target {
-            high_gain {
-                set excesses [lmap name {ie1 ie2} final [dict get $high_gain_ends $start] {
-                    lmap current $smooth($name) {expr {abs($current - $final) - 0.02 * abs($final)}}
-                }]
-            }
-            bypass {
-                set excesses [list [lmap value $data(byp_on) supply $data(vcc) {expr {0.9 * $supply - $value}}] \
-                    $stage1_on $stage2_on]
-            }
-            off {
-                set excesses [list [lmap value $data(byp_on) supply $data(vcc) {expr {$value - 0.1 * $supply}}] \
-                    $stage1_on $stage2_on]
-            }
-        }
+        set excesses [settle_excesses $target $high_gain_ends $start $smooth(ie1) $smooth(ie2) \
+            $stage1_on $stage2_on $data(byp_on) $data(vcc)]
         set time [expr {[last_excess $times $excesses $start [dict get $segment quiet]] - $start}]
         dict lappend settle $target $time
         lappend margins [expr {[dict get $segment ready] - $start - $time}]
@@ -561,21 +568,8 @@ proc lnameas::pin_settle_figures {table period} {
         set start [dict get $segment start]
         set quiet [dict get $segment quiet]
         set target [dict get $segment target]
-        switch -- $target {
-            high_gain {
-                set excesses [lmap name {ie1 ie2} final [dict get $finals $start] {
-                    lmap current $smooth($name) {expr {abs($current - $final) - 0.02 * abs($final)}}
-                }]
-            }
-            bypass {
-                set excesses [list [lmap value $data(byp_on) supply $data(vcc) {expr {0.9 * $supply - $value}}] \
-                    $stage1_on $stage2_on]
-            }
-            off {
-                set excesses [list [lmap value $data(byp_on) supply $data(vcc) {expr {$value - 0.1 * $supply}}] \
-                    $stage1_on $stage2_on]
-            }
-        }
+        set excesses [settle_excesses $target $finals $start $smooth(ie1) $smooth(ie2) \
+            $stage1_on $stage2_on $data(byp_on) $data(vcc)]
         set settled [last_excess $times $excesses $start $quiet]
         if {!($settled < $quiet)} {
             fail [format "the change into %s at %.6g ns has not settled by %.6g ns" \

@@ -35,7 +35,7 @@ proc spoiled {text from to} {
     string map [list $from $to] $text
 }
 
-set timing [read_text [file join $cases timing.log]]
+set timing [read_text [file join $cases timing_typed.txt]]
 
 # Worst slacks from OpenSTA
 puts "testing the slack reduction on a short timing log"
@@ -79,8 +79,8 @@ test slack-no-size "a log without its cell count is refused" -body {
 # Violations left by the router
 puts "testing the count of routing violations"
 
-set route_log [file join $cases route.log]
-set route_report [file join $cases route_drc.rpt]
+set route_log [file join $cases route_typed.txt]
+set route_report [file join $cases route_drc_typed.txt]
 
 test route-known "the last count of the log stands when the report agrees" -body {
     lnameas::route_violations $route_log $route_report
