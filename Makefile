@@ -1,7 +1,8 @@
 # LNA build and checks
 
 BENCHES := sp noise large supply power iip3 budget bypass bypass_large mode_cost modes
-CONFIGS := signoff/lna_core.toml signoff/lna_mode.toml signoff/lna.toml
+MIX_BENCHES := mix_sp mix_servo mix_conv mix_large mix_noise mix_power mix_off mix_iq
+CONFIGS := signoff/lna_core.toml signoff/lna_mode.toml signoff/lna.toml signoff/mix.toml
 
 .PHONY: all netlist layout layout-png results gopt budget crossings test check clean bypass-sweep
 
@@ -56,6 +57,10 @@ results: netlist layout ctrl
 	  echo "== $$bench at tt"; \
 	  signoff sim signoff/lna.toml $$bench --corner tt || exit 1; \
 	done
+	@for bench in $(MIX_BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  signoff sim signoff/mix.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
 
 # Size Q1 by its noise parameters
 gopt:
@@ -79,8 +84,21 @@ test:
 	tclsh tests/all.tcl
 
 # Run the tests and the sign-off
-check: netlist layout ctrl test rules budget
-	@for config in $(CONFIGS); do \
+# The mixer's sign-off only needs its netlists, so it runs in the background
+# from the start, beside the tests, the budgets and the amplifier's sign-off.
+check: netlist layout ctrl
+	@mkdir -p build/check
+	@echo "== signoff run signoff/mix.toml, in the background"
+	@signoff run signoff/mix.toml >build/check/mix.log 2>&1 & echo $$! >build/check/mix.pid
+	@$(MAKE) --no-print-directory check-amplifier; status=$$?; \
+	mix=$$(cat build/check/mix.pid); \
+	while kill -0 $$mix 2>/dev/null; do sleep 10; done; \
+	echo "== signoff run signoff/mix.toml"; cat build/check/mix.log; \
+	test $$status -eq 0 && tail -n 1 build/check/mix.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+
+.PHONY: check-amplifier
+check-amplifier: test rules budget
+	@for config in signoff/lna_core.toml signoff/lna_mode.toml signoff/lna.toml; do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
@@ -123,10 +141,26 @@ coils: netlist layout
 ctrl:
 	mkdir -p build/ctrl
 	yosys -q -l build/ctrl/yosys.log -p "tcl scripts/ctrl_synth.tcl build/ctrl"
-	tclsh scripts/ctrl_spice.tcl build/ctrl/lna_ctrl.v build/ctrl/lna_ctrl.spice
+	yosys -q -l build/ctrl/spice.log -p "tcl scripts/ctrl_spice_netlist.tcl build/ctrl/lna_ctrl.v lna_ctrl build/ctrl/lna_ctrl.spice"
 	@tail -n 3 build/ctrl/stat.txt
 
 # Place and route lna_ctrl on the stock flow, outside sign-off
 .PHONY: flow
 flow:
 	SIGNOFF_DIR=build/flow tclsh benches/flow.tcl
+
+# Check the mixer's noise estimate at tt with seeded generators in a transient, outside CI
+# A missed limit still leaves the estimate's figures, so only their absence stops the run.
+.PHONY: mix-noise-tran
+mix-noise-tran: netlist
+	rm -rf build/mix_noise_tran
+	mkdir -p build/mix_noise_tran/tran
+	signoff sim signoff/mix.toml mix_noise --corner tt -j 2 --out build/mix_noise_tran/estimate \
+	  || test -s build/mix_noise_tran/estimate/spec/mix_noise/tt/post.log
+	tclsh benches/post/mix_noise_tran.tcl size build/mix_noise_tran/estimate/spec/mix_noise/tt/post.log \
+	  build/mix_noise_tran/tran
+	cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/mix_noise_tran/tran/
+	cd build/mix_noise_tran/tran && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/mix_noise_tran.sp \
+	  >ngspice.log 2>&1 || { tail -20 ngspice.log; exit 1; }
+	tclsh benches/post/mix_noise_tran.tcl build/mix_noise_tran/tran >build/mix_noise_tran/figures.txt
+	@cat build/mix_noise_tran/figures.txt

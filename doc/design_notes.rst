@@ -790,3 +790,131 @@ also reported differences at the segmented resistors, which were not
 followed further. ``make rules`` therefore holds the isolbox that the kit's deck extracts to
 the schematic's (``scripts/isolbox_check.tcl``), and the LVS item stands in
 ``signoff/pending`` with its reason.
+
+Down-conversion mixer
+---------------------
+
+The mixer was sized at tt (1.2 V, 27 °C) on draft netlists of its leaves,
+with plain ngspice runs of a transient deck like ``benches/mix_conv.sp`` at
+5.25 GHz (-40 dBm at LO + 5 MHz, window 150 to 350 ns, fixed 2 ps step) in
+``build/work/mix/d``. These runs are on the schematic. Each row below changes
+one thing against the row above it unless it says otherwise.
+
+=====================================================  ==============  ============
+Draft                                                  Gain (dB)       VCE min (V)
+=====================================================  ==============  ============
+Switches 10 µm, Cc 100 fF (k 0.8), body on ci,          13.9            0.79
+isolbox 15 µm, n-well through 20 kΩ, RL 2 kΩ, Nx 4
+Same without the isolbox (a test, not a design)         16.8            0.72
+Same with the n-well straight on vcc                    6.2             0.85
+Isolbox 8 µm, n-well through 40 kΩ, RL 2.4 kΩ           14.9            0.78
+Body through 20 kΩ to ci, well kept off ci              16.3            0.75
+Switches 6 µm                                           16.8            0.73
+Switches 6 µm, body on ci, Cc 2.5 µm (k about 0.4)      16.6            0.68
+Cc 3.5 µm                                               15.9            0.72
+Cc 5 µm                                                 15.7            0.74
+Cc 2.5 µm, body through 20 kΩ, Nx 2, sense 120 kΩ        17.6            0.65
+Same with RL of 2.67 kΩ                                 17.5            0.66
+Same with switches 4 µm (the design)                    17.8            0.61
+=====================================================  ==============  ============
+
+The gain is lost at ci, the switches' common source. With the switches in
+triode, ci follows whichever baseband pin is connected, so its capacitance
+moves a charge C·(v_p − v_n) at every LO crossing, a resistor of about
+1/(2·f_LO·C) across the baseband pair, 3.8 kΩ for 25 fF. With the switches in
+saturation, ci no longer follows the pins, but the RF current divides between
+the switch's 1/gm and ci's capacitance. ci carried 39 fF in the first draft
+(isolbox 14 fF, switches 15 fF, CB about 10 fF, from an ``.ac`` of the node
+with both switches off) and 14 fF in the design. The small coupling capacitor
+(k about 0.4) keeps the switches in saturation, and the 20 kΩ body resistor
+lets the well follow ci at DC while its capacitance stays off ci at RF. The
+design stops 0.2 dB short of the specification's 18 dB at tt in these runs,
+and the conversion-gain row is judged at every corner by ``mix_conv``.
+
+Noise estimate of the mixer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so ``mix_noise`` estimates the DSB
+noise figure from ``.noise`` runs with the gates held by bench sources, and
+weights them with the same corner's transient:
+
+- With either switch held on, ``.noise`` at the RF frequency (LO + 5 MHz)
+  gives the equivalent input noise at the source, referred through the
+  switches' common source ci. The CB's shot noise, its base resistance, the
+  source, Lm and the other path all reach ci there, and the baseband pins'
+  own noise at RF does not reach the IF, so it is left out. That noise is
+  converted to the baseband like the signal, through both sidebands.
+- With the gates held at the crossing, ``.noise`` at 5 MHz gives the
+  baseband noise while both switches conduct: the switches' channel noise
+  and the gate feeds' noise, which steer the current, and the loads.
+- With both gates low and mix_off high, ``.noise`` at 5 MHz gives the
+  baseband pins' own noise (RL and the sense resistors).
+- The transient gives the conversion gain from the source's EMF to the
+  baseband, and the fraction of the LO cycle spent at the crossing, where
+  the gate difference is under the width at which the minor switch carries
+  10 % of the current (from a DC sweep of the held gates).
+
+F = (2·G²·v_on² + w·S_x + (1 − w)·S_off) / (2·G²·4kT0·Rs), with T0 = 290 K
+and the 50 Ω source kept silent in the deck and added back. The estimate
+ignores the folding of noise at odd harmonics of the LO and treats the
+crossings as a held state, so the transient noise run ``make
+mix-noise-tran`` is there to check it once at tt. That run needs the
+estimate of the same corner, which ``mix_noise`` does not yet give (see
+``signoff/pending``), so the check has not been recorded.
+
+Design failures of the mixer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Servo start-up slew.** The first servo (a 5-transistor amplifier with a
+10 µA tail, 4 pF of base bypass) slewed the CB bases at 2.5 V/µs and took
+about 230 ns after mix_off fell to reach the operating point. Every transient
+pays that time before its window. The fix is a start-up booster in mix_servo
+(M5, M6, Rboost and M8), which pulls the base up at about 10 V/µs until it
+passes the start level from mix_bias.
+
+**Booster overshoot.** A booster that compared the baseband common mode with
+vcc released only after the loop's delay of a few nanoseconds, with the base
+rising at 20 V/µs. The base overshot by about 30 mV, the CB current by three
+times, and the baseband pins fell to 0.63 V. The fix compares the base itself
+with ``start``, 0.9 of Q1's VBE (about 80 mV under the CB bases), so the
+booster lets go before the CBs conduct.
+
+**Servo loop gain.** The CB's base input (rπ of about 80 kΩ) loads the
+amplifier's output, so the first loop had 21 dB of DC gain and left a 19 mV
+offset on the baseband common mode. Twice the tail current and 4 pF of base
+bypass give 29.5 dB, a 13.5 MHz unity-gain frequency and 65° of phase margin
+(``mix_servo``, tt).
+
+**Input pair starved at start-up.** With the CBs off, the baseband pins sit at
+vcc, and an input pair of low VGS left M1 with 40 mV across it. The amplifier
+then pulled the base down while the booster pulled it up. A 3 by 6 µm pair
+keeps M1 in saturation with its gate at vcc.
+
+**Idle current of 41 µA.** With mix_off high the base is grounded, and the
+amplifier's current found a path through M2, reversed, and Rb into the
+grounded base (``signoff sim signoff/mix.toml mix_off``, tt, first cut). The
+fix is a header switch (Mhead) on the amplifier's mirror, off with mix_off
+high. The idle current is then 0.03 µA.
+
+**Gate-feed noise at the crossings.** The 40 kΩ gate feeds put their full
+thermal noise on the gates at the IF, where nothing shunts them, and during
+the crossings that noise steers the path's current. It dominated the
+crossing state's baseband noise in ``mix_noise`` (tt). The feeds are now
+5 kΩ, still four times the gates' reactance at 5.25 GHz.
+
+**ci over vcc with the mixer off.** With mix_off high and the LO running, the
+CBs carry no current and both switches are off, so the LO pumped ci through
+the gates until the well's diode to the n-well clamped it at vcc + 0.65 V.
+The CB then saw 1.97 V from collector to emitter (``mix_power``, tt at 1.32 V,
+first cut). A 0.5 µm pMOS (Mci) now holds ci at vcc while ``enable`` is low.
+
+**Solver stalls.** A tone switched off within 1 ns, or mix_off raised within
+0.1 ns, left a CB near zero current, where the HBT's self-heating stalls
+ngspice, and the large-signal and power benches stopped with a timestep too
+small. The tones now ramp over 20 ns, mix_off rises over 2 ns, and every
+mixer deck runs with Gear integration and a gmin of 0.1 nS.
+
+**Held states biased off.** The noise bench's held states ran at the
+operating point of mix_off's waveform at t = 0, which is high, so the first
+estimate held an unbiased mixer. mix_off's source now has a DC value of 0 V,
+and the transient still starts with mix_off high.

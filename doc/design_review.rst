@@ -407,3 +407,76 @@ Findings
        Clock-to-Q at the slow library rises from 391 to 445 ps, and the rsil
        and the MIM pass the kit's width and area rules.
      - the reviewer's stress deck; the modes bench at every corner
+
+Review of the gain step on transistors and of the mixer plan
+-------------------------------------------------------------
+
+The landing of lna_mode and the first sequencer, and the plan of the
+down-conversion mixer, were read by reviewers who had no part in them. Their
+findings are numbered as in that review's own record, which is why the
+numbers below repeat those of the table above. Cases 31 and 32 and the
+overload part of case 33 belong to the receive chain, which puts the
+amplifier in front of the mixer, and are not yet answered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 30
+     - The gate-level netlist of lna_ctrl was typed by a hand-written
+       Verilog parser of 663 lines.
+     - minor
+     - Yosys types it with its own write_spice, against blackbox cells whose
+       ports follow the kit's SPICE, with hierarchy -check refusing an
+       unknown cell (scripts/ctrl_spice_netlist.tcl).
+     - tests/ctrl.test, and the ctrl and modes benches with the same figures
+       as before
+   * - 33
+     - A strong tone rectifies in the CB pair, the baseband collapses, and
+       the gates pass 1.32 V.
+     - blocks
+     - A servo per path holds the average CB current from its RL drop, and
+       the gate bias follows the channel down through a pMOS follower in
+       mix_bias.
+     - mix_power at 1.32 V at every corner, steady -10 and -5 dBm (vce_peak,
+       mos_peak); the burst and the bias shift are the receive chain's
+   * - 34
+     - The kit's HBT mismatch (an area factor of σ 10 % on every instance)
+       makes the I/Q gain row fail.
+     - blocks
+     - Each path's servo sets its CB current from matched rppd units (RL
+       against a reference of ten RL units), with 29.5 dB of loop gain.
+     - mix_iq over 10 mismatch samples at tt; mix_servo's phase margin and
+       start-up at every corner
+   * - 35
+     - With a fixed current the gain falls 1.5 dB from 27 to 85 °C and the
+       input drifts to 77 Ω.
+     - blocks
+     - The reference current is PTAT (a Widlar cell on iref3, Q2 of 8 units
+       across four RL units), the CB is Nx 2, and the baseband pole is above
+       55 MHz.
+     - mix_conv's cg_min_db and mix_sp's s11_max_db at every corner; the
+       crossing corners are not yet run for the mixer
+   * - 36
+     - Starting the LO while the mixer is biased steps a gate to vcc + 2a.
+     - major
+     - The LO starts and stops only while mix_off is high, and mix_off falls
+       10 ns (about 20 gate-feed time constants) after the LO starts, in
+       every bench. A pMOS (Mci) holds ci at vcc while the mixer is off.
+     - mix_power at 1.32 V at every corner, peaks in the LO start and stop
+       phases (mos_peak_start_v, mos_peak_stop_v, vce_peak_stop_v)
+   * - 37
+     - Two benches could not run as planned: AC-coupled gates sit at the
+       crossing in .op, .sp and .noise, and a seeded transient noise run is
+       long.
+     - major
+     - mix_path takes its gate bias as ports, which mix_sp, mix_servo and
+       mix_noise hold through bench sources; the noise estimate weights the
+       held states by the transient's crossing fraction; the transient noise
+       run is the make target mix-noise-tran, outside CI.
+     - mix_sp and mix_noise at every corner; make mix-noise-tran once at tt

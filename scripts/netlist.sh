@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 export PDK=ihp-sg13g2
 rcfile=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
 out=build/xschem
-cells=${*:-lna_stage1 lna_stage2 lna_bias lna_mode}
+cells=${*:-lna_stage1 lna_stage2 lna_bias lna_mode mix_path mix_servo mix_lo mix_bias}
 
 # xschem exits 1 with no netlist when ~/.xschem is missing
 mkdir -p "$HOME/.xschem" "$out"

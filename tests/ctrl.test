@@ -16,25 +16,44 @@ proc slurp {path} {
     return $text
 }
 
-# Run the typing script from the root, so that paths read as in the project
-proc type_netlist {netlist output} {
+# Run the netlist script from the root, so that paths read as in the project
+# A stale output is planted first, so that a refusal must also remove it.
+proc spice_netlist {netlist top output} {
     global root
+    set handle [open $output w]
+    puts $handle "* stale"
+    close $handle
     set previous [pwd]
     cd $root
-    set status [catch {exec [info nameofexecutable] scripts/ctrl_spice.tcl $netlist $output 2>@1} message]
+    set status [catch {exec yosys -q -p "tcl scripts/ctrl_spice_netlist.tcl $netlist $top $output" 2>@1} message]
     cd $previous
     regsub {\nchild process exited abnormally$} $message "" message
-    list $status [string trim $message]
+    list $status [string trim $message] [file exists $output]
+}
+
+# Subcircuit line, sorted instances without their names, and jumpers
+proc spice_summary {path} {
+    set subckt {}
+    set instances {}
+    set jumpers {}
+    foreach line [split [slurp $path] \n] {
+        switch -regexp -- $line {
+            {^\.SUBCKT } {lappend subckt $line}
+            {^X[0-9]+ } {lappend instances [lrange $line 1 end]}
+            {^V[0-9]+ } {lappend jumpers [lrange $line 1 end]}
+        }
+    }
+    list $subckt [lsort $instances] [lsort $jumpers]
 }
 
 # Typing onto the cells' subcircuits
-puts "testing the typing script on small netlists"
+puts "testing the SPICE netlist script on small netlists"
 
-test typing-known "a small netlist gives its known subcircuit" -body {
+test spice-known "a small netlist gives its known subcircuit, with every cell on vcc and vss" -body {
     set output [file join $scratch good.spice]
-    lassign [type_netlist tests/cases/ctrl/good.v $output] status message
-    list $status [expr {[slurp $output] eq [slurp [file join $cases good.spice]]}]
-} -result {0 1}
+    lassign [spice_netlist tests/cases/ctrl/good.v pair $output] status message exists
+    list $status [string match "*wrote *good.spice, 5 cells" $message] [spice_summary $output]
+} -result {0 1 {{{.SUBCKT pair clk rst_n sel_0 sel_1 q q_bar vcc vss}} {{_0_ sel_0 sel_1 vcc vss sg13g2_nand2b_1} {_1_ bus_1 vcc vss sg13g2_inv_1} {_6_ vcc vss sg13g2_tiehi} {bus_1 hold_state _6_ vcc vss sg13g2_and2_1} {hold_state nc__3__Q_N clk _0_ rst_n vcc vss sg13g2_dfrbp_1}} {{_1_ q_bar DC 0} {bus_1 q DC 0}}}}
 
 # Spoil one line of the good netlist, which must hold that line exactly once
 proc spoiled_netlist {name from to} {
@@ -53,35 +72,74 @@ proc spoiled_netlist {name from to} {
 
 foreach {name from to message} {
     unknown-cell "sg13g2_inv_1 _5_" "sg13g2_inv_3 _5_"
-        "*line 31: cell sg13g2_inv_3 of instance _5_ is not in *sg13g2_stdcell.spice"
+        "*Module `\\\\sg13g2_inv_3' referenced in module `\\\\pair' in cell `\\\\_5_' is not part of the design*"
     wrong-pin ".Y(_1_)" ".Z(_1_)"
-        "*line 31: cell sg13g2_inv_1 has no pin Z (instance _5_)"
-    garbled "(.A(bus[1]), .Y(_1_));" "(.A(bus[1]) .Y(_1_)) %% 0x1f"
-        "*line 31: cannot parse '%% 0x1f'"
-    open-input ".B(1'b1)" ".B()"
-        "*line 30: input B of instance _4_ (sg13g2_and2_1) is unconnected"
+        "*Module `sg13g2_inv_1' referenced in module `pair' in cell `_5_' does not have a port named 'Z'*"
+    empty-input ".B(_6_)" ".B()"
+        "*pin B of instance _4_ (sg13g2_and2_1) is open or tied to a constant*"
+    missing-input ", .B(_6_)" ""
+        "*pin B of instance _4_ (sg13g2_and2_1) is open or tied to a constant*"
+    constant-input ".B(_6_)" ".B(1'b1)"
+        "*pin B of instance _4_ (sg13g2_and2_1) is open or tied to a constant*"
     undriven ".Y(_0_)" ".Y()"
-        "*line 23: net _0_ at input D of instance _3_ has no driver"
+        "*Wire pair.\\\\_0_ is used but has no driver*"
+    two-drivers ".Y(_1_)" ".Y(_0_)"
+        "*multiple conflicting drivers for pair.\\\\_0_*"
+    supply-wired ".L_HI(_6_)" ".L_HI(_6_), .VSS(rst_n)"
+        "*supply pins are wired to * in the netlist*"
+    folded-name "wire _6_;" "wire _6_;\n  wire Q;\n  assign Q = _6_;"
+        "*nets * fall on one SPICE node*"
+    supply-name "wire _6_;" "wire _6_;\n  wire VCC;\n  assign VCC = _6_;"
+        "*net VCC would fall on a supply*"
+    logic "assign q_bar = _1_;" "assign q_bar = ~_1_;"
+        "*instances in pair that are not the kit's cells: 1*"
+    garbled ".Y(_1_));" ".Y(_1_)) %% 0x1f"
+        "*syntax error*"
 } {
-    test typing-$name "the typing script refuses good.v with '$from' spoiled to '$to'" -body {
-        set output [file join $scratch refused.spice]
-        file delete $output
-        lassign [type_netlist [spoiled_netlist $name $from $to] $output] status text
-        list $status [string match $message $text] [file exists $output]
+    test spice-$name "the netlist script refuses good.v with '$from' spoiled to '$to'" -body {
+        lassign [spice_netlist [spoiled_netlist $name $from $to] pair [file join $scratch refused.spice]] \
+            status text exists
+        list $status [string match $message $text] $exists
     } -result {1 1 0}
 }
 
-test typing-truncated "a netlist cut short is refused" -body {
+test spice-wrong-top "a top module that the netlist does not hold is refused" -body {
+    spice_netlist tests/cases/ctrl/good.v lna_ctrl [file join $scratch top.spice]
+} -match glob -result {1 {*Module `lna_ctrl' not found*} 0}
+
+test spice-truncated "a netlist cut short is refused" -body {
     set netlist [file join $scratch truncated.v]
     set handle [open $netlist w]
-    puts $handle [join [lrange [split [slurp [file join $cases good.v]] \n] 0 19] \n]
+    puts $handle [join [lrange [split [slurp [file join $cases good.v]] \n] 0 24] \n]
     close $handle
-    type_netlist $netlist [file join $scratch truncated.spice]
-} -match glob -result {1 {*line 21: expected a named connection, found the end of the file}}
+    spice_netlist $netlist pair [file join $scratch truncated.spice]
+} -match glob -result {1 {*syntax error*} 0}
 
-test typing-missing "a missing netlist is refused" -body {
-    type_netlist [file join $scratch none.v] [file join $scratch none.spice]
-} -match glob -result {1 {*cannot read *none.v}}
+test spice-empty "an empty netlist is refused" -body {
+    set netlist [file join $scratch empty.v]
+    close [open $netlist w]
+    spice_netlist $netlist pair [file join $scratch empty.spice]
+} -match glob -result {1 {*Module `pair' not found*} 0}
+
+test spice-missing "a missing netlist is refused" -body {
+    spice_netlist [file join $scratch none.v] pair [file join $scratch none.spice]
+} -match glob -result {1 {*cannot read *none.v*} 0}
+
+test spice-no-kit "a kit without the cells' SPICE is refused" -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $scratch nokit]
+    set result [spice_netlist tests/cases/ctrl/good.v pair [file join $scratch nokit.spice]]
+    set ::env(PDK_ROOT) $saved
+    set result
+} -match glob -result {1 {*cannot read *nokit/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice*} 0}
+
+test spice-no-yosys "the script fails when Yosys is not found" -body {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $scratch nothing]
+    set result [spice_netlist tests/cases/ctrl/good.v pair [file join $scratch none.spice]]
+    set ::env(PATH) $saved
+    set result
+} -match glob -result {1 {couldn't execute "yosys"*} 1}
 
 # Reductions of the bench's output
 puts "testing the sequencer bench's reductions"

@@ -1,4 +1,4 @@
-/* Small gate-level case for the typing script */
+/* Small gate-level case for the SPICE netlist script */
 
 module pair(clk, rst_n, sel, q, q_bar);
   input clk;
@@ -12,6 +12,7 @@ module pair(clk, rst_n, sel, q, q_bar);
   output q_bar;
   wire _0_;
   wire _1_;
+  wire _6_;
   wire \hold.state ;
   wire [1:0] bus;
   // Pins are given out of the subcircuit's order
@@ -27,8 +28,9 @@ module pair(clk, rst_n, sel, q, q_bar);
     .Q_N(),
     .Q(\hold.state )
   );
-  sg13g2_and2_1 _4_ (.X(bus[1]), .A(\hold.state ), .B(1'b1));
+  sg13g2_and2_1 _4_ (.X(bus[1]), .A(\hold.state ), .B(_6_));
   sg13g2_inv_1 _5_ (.A(bus[1]), .Y(_1_));
+  sg13g2_tiehi _7_ (.L_HI(_6_));
   assign q = bus[1];
   assign q_bar = _1_;
 endmodule

@@ -1,9 +1,22 @@
-# 5.25 GHz low-voltage LNA
+# 5.25 GHz receiver front end: LNA with gain step and down-conversion mixer
 
-This is a low-noise amplifier for the 5.15 to 5.35 GHz band of an 802.11a
-receiver, delivered as hard IP on IHP SG13G2 with npn13G2 HBTs. It runs from a
-1.2 V rail that may sag to 1.08 V, and its noise figure at 5.25 GHz is at most
-3.5 dB over the corners of the specification.
+This is the front end of an 802.11a receiver for the 5.15 to 5.35 GHz band,
+delivered as hard IP on IHP SG13G2 with npn13G2 HBTs. It runs from a 1.2 V
+rail that may sag to 1.08 V. It holds two blocks. The low-noise amplifier has
+a gain step (high gain, bypass and off, sequenced by lna_ctrl), and its noise
+figure at 5.25 GHz is at most 3.5 dB over the corners of the specification.
+Behind it, the down-conversion mixer turns the band into I and Q baseband
+signals of ±10 MHz around a 5.15 to 5.35 GHz LO. The mixer is designed on
+transistors and not yet drawn.
+
+```
+              lna (lna_core, lna_mode, coils)        mix (mix_core, Lm)
+ antenna ─ rfin ─► Q1 ─► Q2 ─► rfout ─── 100 fF ─── rfin ─┬─ CB I ─ switches I ─► bbi_p, bbi_n
+                 bypass and off (lna_mode)                 └─ CB Q ─ switches Q ─► bbq_p, bbq_n
+ clk, rst_n, mode ─► lna_ctrl ─► bias_off, byp_on, byp_iso, ready      lo_ip, lo_in, lo_qp, lo_qn
+```
+
+## Low-noise amplifier
 
 The amplifier has two AC-coupled common-emitter stages. A cascode needs about
 1.6 V of headroom, so it loses gain and compression as the rail sags. Each
@@ -47,7 +60,7 @@ the other nets (`make layout`). The sequencer lna_ctrl, placed and routed by
 `make flow`, is 140 by 140 µm with its power ring (19,600 µm²), with 59 cells
 of 1085 µm².
 
-## Results
+### Results of the amplifier
 
 Every row of the specification is met on the schematic and on the extracted
 blocks, with the lumped coils and lna_mode held in high gain. The schematic
@@ -95,7 +108,7 @@ budget`). The amplifier's own optimum source reflection at rfin is 0.13 at
 43° at tt and 0.05 at 18° at slow_hot (extracted, sp bench), so a 50 Ω
 source is close to its noise match.
 
-## Behavioural model
+### Behavioural model
 
 `model/lna_model.sv` is a real-number complex-envelope model for chip
 simulations, y = G·x·(1 - k3·|x|²) plus the amplifier's own noise, where x
@@ -118,7 +131,7 @@ compression above -28 dBm, so the model is optimistic above -22 dBm. The
 datasheet gives the parameters of every corner. `model/lna_model_tb.sv` is
 its self-checking testbench, run by `make test`.
 
-## Gain step
+### Gain step
 
 The amplifier has three modes. High gain is the amplifier above. In bypass
 both stages are off, b1 is grounded, c2 is detuned, and a switched path of
@@ -169,8 +182,14 @@ that its cells' edge currents come from Cctrl and not through the bond wire.
 In the first runs, with the cells on vcc, every edge kicked the collector
 currents by up to 10 % for about a nanosecond. `make ctrl` synthesises lna_ctrl
 with Yosys onto the kit's sg13g2 cells (typical Liberty) into
-`build/ctrl/lna_ctrl.v` and types it onto the cells' SPICE subcircuits by pin
-name into `build/ctrl/lna_ctrl.spice` (`scripts/ctrl_spice.tcl`). With SETTLE
+`build/ctrl/lna_ctrl.v`. It then reads that netlist back into Yosys against
+blackbox cells generated from the `.subckt` lines of the kit's standard-cell
+SPICE, so that every port follows the SPICE order, refuses an unknown cell
+with `hierarchy -check`, ties each cell's VDD and VSS to the subcircuit's vcc
+and vss, and writes `build/ctrl/lna_ctrl.spice` with Yosys's own `write_spice`
+(`scripts/ctrl_spice_netlist.tcl`). An input left open or tied to a constant
+is refused. The modes bench and the ctrl bench give the same figures as with
+the hand-written typing that this replaced (tt, 2026-12-24). With SETTLE
 of 16 and OFF_WAIT of 3 it maps onto 48 cells of 967 µm² (`make ctrl`,
 2026-12-24).
 
@@ -207,7 +226,7 @@ lna_mode sinks both reference currents to vss while the bias is off, so they
 still flow in off and bypass. Gate them at their source if you need those
 0.5 mW back.
 
-### Results of the gain step
+#### Results of the gain step
 
 Every mode row is met at every corner with lna_core and lna_mode drawn and
 extracted (`signoff run signoff/lna.toml`, 2026-12-24). The peaks are taken
@@ -247,7 +266,7 @@ operating point in reset. `doc/design_notes.rst` gives the bypass sweep, the
 cost in high gain and the simulator's stall at fast_cold and tt, with the
 settings that run every corner through.
 
-## Ports
+## Ports of the amplifier
 
 | port | kind | connects to |
 |---|---|---|
@@ -283,6 +302,92 @@ Q1 at 2.68 to 2.88 mA with a coil of 0.01 Ω.
 | Le2 | 0.63 nH | 1.65 Ω |
 | Lc2 | 1.8 nH | |
 
+## Down-conversion mixer
+
+The mixer (`spice/mix.spice`, on `spice/mix_core.spice` with its input coil
+Lm of 6 nH at Q = 10) is the amplifier's load. Its input, rfin, is the
+emitters of two common-base npn13G2 (Nx 2), one for each of the I and Q
+paths, and the two together match 50 Ω by their own 1/gm. rfin sits at 0 V
+through Lm, like the amplifier's output through Rout, so no DC block is
+needed. Each CB drives a pair of thin-oxide nMOS switches in an isolated
+p-well, whose drains are the baseband pins with their loads RL (about
+2.4 kΩ) and CL (0.5 pF to vcc). The gates are AC-coupled from CMOS LO
+buffers through small capacitors, so they swing about 0.3 V around a bias
+near vcc and the switches stay in saturation. The CBs' collectors then stay
+near 0.6 V at the crossings, and ci does not follow the baseband pins.
+
+Each path has its own servo (`xschem/mix_servo.sch`). It compares the
+baseband common mode, the drop across the path's RL, with a reference drop
+and drives the CB's base, whose 4 pF bypass is the loop's dominant pole. The
+reference (`xschem/mix_bias.sch`) is a Widlar cell on iref3 whose PTAT
+current flows through ten RL units, so each CB runs at about 0.27 mA at
+27 °C, in proportion to absolute temperature. gm then stays at about
+1/100 Ω per path over temperature and follows only the matching of the rppd
+units, which removes the kit's HBT area mismatch from the I/Q balance. A
+booster in each servo pulls the base up after mix_off falls, until the base
+passes a level 80 mV under the CBs' VBE, so that the servos settle within
+about 150 ns.
+
+| block | file | holds |
+|---|---|---|
+| mix_path | xschem/mix_path.sch | one CB, its switch pair in an isolated p-well, the gate coupling and feeds, RL and CL; placed for I and for Q |
+| mix_servo | xschem/mix_servo.sch | the error amplifier of one path with its start-up booster; placed twice |
+| mix_lo | xschem/mix_lo.sch | the LO buffers of one path, one inverter per gate |
+| mix_bias | xschem/mix_bias.sch | the PTAT reference, the start level, the servos' bias, the gate bias of each path, the mix_off stop and the supply decoupling |
+| mix_core | spice/mix_core.spice | both paths, both servos, both LO buffers and the bias |
+| mix | spice/mix.spice | mix_core with Lm |
+
+| port | kind | connects to |
+|---|---|---|
+| rfin | RF input | the amplifier's rfout, through 100 fF of pad and wiring |
+| lo_ip, lo_in, lo_qp, lo_qn | LO input | CMOS LO at 5.15 to 5.35 GHz, 50 % duty, I leading Q by 90°, about 7 fF each |
+| bbi_p, bbi_n, bbq_p, bbq_n | baseband output | the baseband filter, 20 kΩ across each pair and 0.5 pF from each pin to vss on the benches |
+| iref3 | bias input | 0.1 mA from vcc |
+| mix_off | control | high: servos, reference and bases off, gates held at their bias |
+| vcc, vss | supply | shared with the amplifier |
+
+The LO must start and stop only while mix_off is high, and mix_off must fall
+at least 10 ns after the LO has started. Started the other way, a gate whose
+buffer rested low steps by twice its swing while its switch carries the
+path's current. Every bench keeps this order.
+
+### Results of the mixer
+
+The mixer's rows are the project's own (`signoff/mix.limits.toml`), run on
+the schematic of its leaves at the four corners of the amplifier's
+specification by `signoff run signoff/mix.toml` on 2026-12-24 (signoff 1.6c),
+before the last edits to the documents. Each cell is the worst figure of its
+corner. `signoff run signoff/mix.toml` gives SIGNOFF OPEN: six of its
+sixteen rows are met, and the other ten stand in `signoff/pending` with
+their figures and reasons. The conversion gain falls short at three corners,
+the device peaks at 1.32 V and one mismatch sample of each I/Q row miss, and
+the intercept, compression, noise and headroom rows are not yet measured,
+because their benches stop in the solver or in the DC sweep of the held
+gates.
+
+| row | limit | tt | slow_hot | slow_cold | fast_cold | worst |
+|---|---|---|---|---|---|---|
+| S11, 5.15 to 5.35 GHz, gates held in each state | ≤ -10 dB | -14.38 | -11.89 | -12.85 | -16.96 | -11.89 |
+| conversion gain, rfin to baseband, LO at 5.17, 5.25 and 5.33 GHz | ≥ 18 dB | 17.92 | 16.98 | 17.82 | 18.69 | 16.98 |
+| baseband -3 dB | ≥ 25 MHz | 66.83 | 62.39 | 58.99 | 76.38 | 58.99 |
+| IIP3, tones at LO + 5 and LO + 7.5 MHz | ≥ -10 dBm |  |  |  |  |  |
+| input P1dB | ≥ -20 dBm |  |  |  |  |  |
+| DSB NF at 5 MHz, estimate | ≤ 10 dB |  |  |  |  |  |
+| LO power at rfin | ≤ -60 dBm | -138.4 | -113.3 | -119 | -156.3 | -113.3 |
+| least CB VCE at 1.08 V | ≥ 0.45 V |  |  |  |  |  |
+| servo phase margin | ≥ 45° | 65.3 | 71.98 | 66.38 | 60.79 | 60.79 |
+| servo start-up error after a supply ramp | ≤ 5 % | 2.71 | 7.152 | 7.371 | 0.3789 | 7.371 |
+| HBT VCE peak at 1.32 V | ≤ 1.6 V | 2.061 | 2.001 | 2.12 | 2.11 | 2.12 |
+| thin-oxide MOS peak at 1.32 V | ≤ 1.32 V | 1.514 | 1.543 | 1.561 | 1.491 | 1.561 |
+| power, tt, 1.2 V, 27 °C | ≤ 3.0 mW | 1.123 |  |  |  | 1.123 |
+| idle vcc current, mix_off high | ≤ 1 µA | 0.0322 | 0.0119 | 0.0031 | 0.13 | 0.13 |
+| I/Q gain difference, 10 mismatch samples, tt | ≤ 0.3 dB | 0.3804 |  |  |  | 0.3804 |
+| I/Q phase error, 10 mismatch samples, tt | ≤ 2° | 2.207 |  |  |  | 2.207 |
+
+The amplifier's rows in `signoff/lna.toml` and `signoff/lna_core.toml` are
+not touched by the mixer: the amplifier keeps its bench load of 50 Ω and
+100 fF, and the mixer is judged between a 50 Ω source and its baseband load.
+
 ## Using it
 
 You need ngspice 45, xschem, Magic, KLayout with its Python module (found
@@ -295,7 +400,7 @@ which is a tool this project needs and does not hold. Three commands do the
 work:
 
     make            # netlist, draw the core, run every bench at tt on the extracted core
-    make check      # run the tests and the layout rules, hold the budgets, run signoff on each configuration
+    make check      # run the tests and the layout rules, hold the budgets, run signoff on each configuration, the mixer's beside the rest
     make datasheet  # run the datasheet's own runs, check every figure in doc/datasheet.rst, redraw its plots
 
 CI runs `make check` and then `make datasheet` (`bash .ci/run`, which first
@@ -316,8 +421,9 @@ installs the Debian packages that are missing). Other targets are:
 | `make layout-png` | redraws the layout pictures of lna_core, lna_mode and lna_ctrl in doc/ |
 | `make datasheet-update` | writes the tables of the runs in build/datasheet into doc/datasheet.rst |
 | `make test` | runs the tcltest suites, the model's testbench among them |
+| `make mix-noise-tran` | runs the mixer's transient noise check at tt against its noise estimate, outside CI |
 
-Five faults are planted as patches in `tests/faults/`, each applied by
+Six faults are planted as patches in `tests/faults/`, each applied by
 `signoff` to a copy of the project:
 
 | fault | slip | caught by |
@@ -327,6 +433,7 @@ Five faults are planted as patches in `tests/faults/`, each applied by
 | bias2_ratio | the stage 2 replica drawn with 8 emitters in place of 2 | the budget check (Q2's current at tt) |
 | iso_swapped | the shunt switch Siso's gate fed from byp_on in place of byp_iso, in the schematic and the layout of lna_mode | the bypass_s21 row |
 | iso_late | the bias turned on at the same edge as byp_on falls, a cycle before byp_iso rises | the ctrl_bench row |
+| lo_iq_swapped | the Q path's LO buffers driven from lo_ip and lo_in | the mix_iq_phase row |
 
 bias2_ratio was first declared on the compression row, which did not catch
 it. Q2 falls only to 1.05 to 1.68 mA, and the worst gain drop is 0.448 dB
@@ -342,7 +449,9 @@ reason, and it is not a sign-off.
 
 `signoff/pending` lists every figure not yet met, and CI prints it. Every row
 of the specification and every mode row is met, with both blocks drawn and
-extracted. Four budgets of the plan are out of reach after three recorded
+extracted. Ten of the mixer's sixteen rows are open (see Results of the
+mixer), with the fault lo_iq_swapped, which can't show as caught while the
+I/Q phase row fails without it. Four budgets of the plan are out of reach after three recorded
 attempts each, while every row they serve is met. Ctot at Q1's base is 1.17
 to 1.40 pF against 0.7 to 0.9 pF, because 60 emitters bring more Cπ and
 Miller capacitance. μ is 1.044 at 15 GHz at tt against 1.1, because the pad
@@ -359,9 +468,9 @@ the kit's KLayout deck extracts to the schematic's in its place.
 
 | folder | holds |
 |---|---|
-| xschem/ | the leaf schematics lna_stage1, lna_stage2, lna_bias and lna_mode |
+| xschem/ | the leaf schematics lna_stage1, lna_stage2, lna_bias and lna_mode, and the mixer's mix_path, mix_servo, mix_lo and mix_bias |
 | rtl/ | the sequencer lna_ctrl |
-| spice/ | lna_core (the leaves wired), lna (the core with its coils and lna_mode) and the lumped coil |
+| spice/ | lna_core (the leaves wired), lna (the core with its coils and lna_mode), the lumped coil, mix_core (the mixer's leaves wired) and mix (mix_core with Lm) |
 | benches/ | one ngspice deck per bench, its Tcl post script in benches/post/, the model bench with its decks and Icarus drive, and the sequencer's testbenches and flow script |
 | meas/ | the Tcl measurement package lnameas |
 | layout/ | the Magic Tcl scripts that draw lna_core and lna_mode |
