@@ -858,9 +858,21 @@ F = (2·G²·v_on² + w·S_x + (1 − w)·S_off) / (2·G²·4kT0·Rs), with T0 =
 and the 50 Ω source kept silent in the deck and added back. The estimate
 ignores the folding of noise at odd harmonics of the LO and treats the
 crossings as a held state, so the transient noise run ``make
-mix-noise-tran`` is there to check it once at tt. That run needs the
+mix-noise-tran`` is there to check it once at tt. That target needs the
 estimate of the same corner, which ``mix_noise`` does not yet give (see
-``signoff/pending``), so the check has not been recorded.
+``signoff/pending``), so its steps were run by hand at tt on the schematic
+(``build/work/noisetran``). The estimate was reduced from a mix_noise run
+whose DC sweep held both CB bases at the crossing's operating point
+(0.800 V), which gave a crossing width of 0.255 V. It gives 12.03 dB, with
+the gates at the crossing for 5.7 % of the cycle. The transient, with seeded
+``trrandom`` generators sized from the held states (a white EMF noise in the
+source, Norton currents across the I pair for the baseband noise, the
+crossing one gated by the I path's own gate difference), ran 3.2 µs in
+53 minutes and gives 11.93 ± 0.70 dB (1σ, 33 averages of 1 µs segments over
+2 to 12 MHz). The two agree within the run's uncertainty, and both miss the
+10 dB of the mixer's row. The DC sweep of the bench as committed lets the
+servo act on the held gates, which makes the split fall to zero between
+0.04 and 0.12 V, and holding the bases in that sweep is its fix.
 
 Design failures of the mixer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
