@@ -222,31 +222,15 @@ window was 80 to 100 ns until the extracted lna_mode made every transient
 slower. At tt the move changed the transistors' gain at −22 dBm by 0.0003 dB
 and k3 by 0.01 %.
 
-The figures below come from an earlier ``signoff sim signoff/lna.toml model``
-of 2026-12-24, on the extracted core with lna_mode from its schematic and
-the 80 to 100 ns window. The datasheet gives those of the drawn lna_mode.
-Gains are in dB and NF with a 290 K source.
-
-==========  ======  ==========  ================  ==============  =========  =========  =========  ==========  =========
-Corner      S21     S21 phase   k3 (1/V²)         Gain at −22     Model at   Gain       Transient  NF,         NF,
-                    (deg)                         dBm, HBTs       −22 dBm    error      offset     HBTs        model
-==========  ======  ==========  ================  ==============  =========  =========  =========  ==========  =========
-tt          17.140  −104.89     3.47 − 4.05j      17.026          17.121     0.095      0.0021     1.578       1.591
-slow_hot    15.836  −114.72     16.16 − 5.39j     15.654          15.748     0.094      0.0037     2.086       2.100
-slow_cold   16.927  −118.83     12.71 − 7.89j     16.760          16.857     0.097      0.0030     1.399       1.414
-fast_cold   17.915  −94.98      3.77 − 6.91j      17.823          17.894     0.071      0.0001     1.254       1.264
-==========  ======  ==========  ================  ==============  =========  =========  =========  ==========  =========
-
-The cubic term under-predicts compression at −22 dBm. At tt the transistors
-lose 0.0045 dB from −40 to −28 dBm and 0.111 dB from −40 to −22 dBm, 25
-times as much for four times the power, so the gain falls faster than \|x\|²
-above −28 dBm. The model's error at −22 dBm is 0.07 to 0.10 dB, inside the
-0.5 dB of the specification, and it grows above −22 dBm. The model's NF is
-0.010 to 0.015 dB above the transistors' at every corner. The draws are seeded
-and the same at each corner, so each corner sees the same sampling error of
-the 65,536-sample NF run. Three other pairs of seeds for the model and the
-source, run at tt with the same G and S outside CI, gave 1.556, 1.586 and
-1.589 dB against the transistors' 1.578 dB.
+The datasheet gives the fitted parameters and the model's errors at every
+corner, on the extracted blocks (``signoff run signoff/lna.toml``). The cubic
+term, fitted at −40 and −28 dBm, gives the gain at −22 dBm within those
+errors. Above −22 dBm the model is not compared with the transistors. The
+NF draws are seeded and the same at each corner, so each corner sees the same
+sampling error of the 65,536-sample NF run. Three other pairs of seeds for
+the model and the source, run at tt outside CI with the G and S of an earlier
+``signoff sim signoff/lna.toml model`` on lna_mode's schematic, gave 1.556,
+1.586 and 1.589 dB against that run's 1.578 dB for the transistors.
 
 Planted faults
 --------------

@@ -102,11 +102,11 @@ path's S21 in bypass of -1.92 to -2.43 dB between 50 Ω ports against
 read the isolbox (see What is open). The datasheet, `doc/datasheet.rst`,
 gives every figure against supply and corner.
 
-The gain peaks in band, at 4.97 to 5.30 GHz over the corners, and S21 at
-2.45 GHz is at least 17.6 dB under the in-band minimum (extracted, `make
-budget`). The amplifier's own optimum source reflection at rfin is 0.13 at
-43° at tt and 0.05 at 18° at slow_hot (extracted, sp bench), so a 50 Ω
-source is close to its noise match.
+The gain peaks at 4.97 to 5.30 GHz over the corners, below the band except
+at fast_cold, and S21 at 2.45 GHz is at least 17.6 dB under the in-band
+minimum (extracted, `make budget`). The amplifier's own optimum source
+reflection at rfin is 0.13 at 43° at tt and 0.05 at 18° at slow_hot
+(extracted, sp bench), so a 50 Ω source is close to its noise match.
 
 ### Behavioural model
 
@@ -125,11 +125,12 @@ of the transistors', its NF with a noisy 290 K input within 0.014 to
 0.016 dB, and its gain at 0 dBm in bypass within 0.0001 to 0.0017 dB
 (`signoff run signoff/lna.toml`, 2026-12-24). The settle times are taken from
 a transient whose control pins are driven through 50 Ω in lna_ctrl's order:
-125 to 150 ns into high gain, 0.04 ns into bypass and 18 to 21 ns into off,
-from the pin edge that completes the change. The cubic term under-predicts
-compression above -28 dBm, so the model is optimistic above -22 dBm. The
-datasheet gives the parameters of every corner. `model/lna_model_tb.sv` is
-its self-checking testbench, run by `make test`.
+125 to 150 ns into high gain, 0.04 ns into bypass (the byp_on pin, ahead of
+the gain) and 18 to 21 ns into off, from the pin edge that completes the
+change. The cubic term, fitted at -40 and -28 dBm, gives the gain at -22 dBm
+within the errors above. Above -22 dBm the model is not compared with the
+transistors. The datasheet gives the parameters of every corner.
+`model/lna_model_tb.sv` is its self-checking testbench, run by `make test`.
 
 ### Gain step
 
