@@ -223,10 +223,8 @@ slower. At tt the move changed the transistors' gain at −22 dBm by 0.0003 dB
 and k3 by 0.01 %.
 
 The datasheet gives the fitted parameters and the model's errors at every
-corner, on the extracted blocks (``signoff run signoff/lna.toml``). The cubic
-term, fitted at −40 and −28 dBm, gives the gain at −22 dBm within those
-errors. Above −22 dBm the model is not compared with the transistors. The
-NF draws are seeded and the same at each corner, so each corner sees the same
+corner, on the extracted blocks (``signoff run signoff/lna.toml``). The NF
+draws are seeded and the same at each corner, so each corner sees the same
 sampling error of the 65,536-sample NF run. Three other pairs of seeds for
 the model and the source, run at tt outside CI with the G and S of an earlier
 ``signoff sim signoff/lna.toml model`` on lna_mode's schematic, gave 1.556,

@@ -127,10 +127,9 @@ of the transistors', its NF with a noisy 290 K input within 0.014 to
 a transient whose control pins are driven through 50 Ω in lna_ctrl's order:
 125 to 150 ns into high gain, 0.04 ns into bypass (the byp_on pin, ahead of
 the gain) and 18 to 21 ns into off, from the pin edge that completes the
-change. The cubic term, fitted at -40 and -28 dBm, gives the gain at -22 dBm
-within the errors above. Above -22 dBm the model is not compared with the
-transistors. The datasheet gives the parameters of every corner.
-`model/lna_model_tb.sv` is its self-checking testbench, run by `make test`.
+change. Above -22 dBm the model is not compared with the transistors. The
+datasheet gives the parameters of every corner. `model/lna_model_tb.sv` is
+its self-checking testbench, run by `make test`.
 
 ### Gain step
 
